@@ -1,0 +1,265 @@
+millrace-adc residue: stage 1 at 31 levels, stage 2 as its load
+* ==========================================================================
+* residue.sp  Stage-1 residue at the end of hold, per segment
+* ==========================================================================
+
+.include ../cells/mdac1.sp
+.include ../cells/mdac2.sp
+.include ../cells/sar.sp
+
+* --------------------------------------------------------------------------
+* Supplies, references, bias
+* --------------------------------------------------------------------------
+
+vdda  vdda  0 pwl(0 0 100n {vdd})
+vddd  vddd  0 pwl(0 0 100n {vddd})
+vrefp refp  0 pwl(0 0 100n {vrefp})
+vrefn refn  0 pwl(0 0 100n {vrefn})
+vvcm  refcm 0 pwl(0 0 100n {vcm})
+rrefp refp  vrefp 10
+rrefn refn  vrefn 10
+rvcm  refcm vcm   10
+xdcp  vrefp 0 cap_cmim w=80u l=80u
+xdcn  vrefn 0 cap_cmim w=80u l=80u
+xdcm  vcm   0 cap_cmim w=80u l=80u
+ibias 0 ibias pwl(0 0 100n 10u)
+
+xlad  vrefp vrefn t75p t37p t37n t75n 0 ladder
+xbias ibias obias1 obias2 cmref1 cmref2 vdda 0 bias
+
+* --------------------------------------------------------------------------
+* Sequence of normal frames
+* --------------------------------------------------------------------------
+
+* The controller's registers change just after each rising edge, so the
+* stand-ins switch 50 ps after the edge. Frames start at 5 ns + 100 k ns.
+vclk  clksrc 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
+rclk  clksrc clkin 50
+xck   clk clkin vddd 0 sg13g2_buf_2
+vseq1 seq1 0 pulse(0 {vddd} 5.05n 100p 100p 19.9n 100n)
+vseq2 seq2 0 pulse({vddd} 0 5.05n 100p 100p 19.9n 100n)
+vseq3 seq3 0 pulse(0 {vddd} 5.05n 100p 100p 19.9n 100n)
+vmux0 mux0 0 pwl(0 0 100n {vddd})
+
+xph clk seq1 seq2 seq3 0 0 0 0 0 0 0 c1hi c1lo c2hi c2lo
++ s1_rst s1_trk s1_hold s1_cmp s1_dac d1hi d1lo
++ s2_rst s2_trk s2_hold s2_cmp s2_dac d2hi d2lo sar_trk sar_clk vddd 0 phase_gen
+
+* --------------------------------------------------------------------------
+* Input
+* --------------------------------------------------------------------------
+
+* 31 levels from -0.5 V to +0.5 V, each changed in the middle of the hold
+* that follows its sample
+vinp inpsrc 0 pwl(0 {vcm-0.25}
++ 560n {vcm-0.25} 562n {vcm-0.233335}
++ 660n {vcm-0.233335} 662n {vcm-0.216665}
++ 760n {vcm-0.216665} 762n {vcm-0.2}
++ 860n {vcm-0.2} 862n {vcm-0.183335}
++ 960n {vcm-0.183335} 962n {vcm-0.166665}
++ 1060n {vcm-0.166665} 1062n {vcm-0.15}
++ 1160n {vcm-0.15} 1162n {vcm-0.133335}
++ 1260n {vcm-0.133335} 1262n {vcm-0.116665}
++ 1360n {vcm-0.116665} 1362n {vcm-0.1}
++ 1460n {vcm-0.1} 1462n {vcm-0.083335}
++ 1560n {vcm-0.083335} 1562n {vcm-0.066665}
++ 1660n {vcm-0.066665} 1662n {vcm-0.05}
++ 1760n {vcm-0.05} 1762n {vcm-0.033335}
++ 1860n {vcm-0.033335} 1862n {vcm-0.016665}
++ 1960n {vcm-0.016665} 1962n {vcm+0}
++ 2060n {vcm+0} 2062n {vcm+0.016665}
++ 2160n {vcm+0.016665} 2162n {vcm+0.033335}
++ 2260n {vcm+0.033335} 2262n {vcm+0.05}
++ 2360n {vcm+0.05} 2362n {vcm+0.066665}
++ 2460n {vcm+0.066665} 2462n {vcm+0.083335}
++ 2560n {vcm+0.083335} 2562n {vcm+0.1}
++ 2660n {vcm+0.1} 2662n {vcm+0.116665}
++ 2760n {vcm+0.116665} 2762n {vcm+0.133335}
++ 2860n {vcm+0.133335} 2862n {vcm+0.15}
++ 2960n {vcm+0.15} 2962n {vcm+0.166665}
++ 3060n {vcm+0.166665} 3062n {vcm+0.183335}
++ 3160n {vcm+0.183335} 3162n {vcm+0.2}
++ 3260n {vcm+0.2} 3262n {vcm+0.216665}
++ 3360n {vcm+0.216665} 3362n {vcm+0.233335}
++ 3460n {vcm+0.233335} 3462n {vcm+0.25})
+vinn innsrc 0 pwl(0 {vcm+0.25}
++ 560n {vcm+0.25} 562n {vcm+0.233335}
++ 660n {vcm+0.233335} 662n {vcm+0.216665}
++ 760n {vcm+0.216665} 762n {vcm+0.2}
++ 860n {vcm+0.2} 862n {vcm+0.183335}
++ 960n {vcm+0.183335} 962n {vcm+0.166665}
++ 1060n {vcm+0.166665} 1062n {vcm+0.15}
++ 1160n {vcm+0.15} 1162n {vcm+0.133335}
++ 1260n {vcm+0.133335} 1262n {vcm+0.116665}
++ 1360n {vcm+0.116665} 1362n {vcm+0.1}
++ 1460n {vcm+0.1} 1462n {vcm+0.083335}
++ 1560n {vcm+0.083335} 1562n {vcm+0.066665}
++ 1660n {vcm+0.066665} 1662n {vcm+0.05}
++ 1760n {vcm+0.05} 1762n {vcm+0.033335}
++ 1860n {vcm+0.033335} 1862n {vcm+0.016665}
++ 1960n {vcm+0.016665} 1962n {vcm-0}
++ 2060n {vcm-0} 2062n {vcm-0.016665}
++ 2160n {vcm-0.016665} 2162n {vcm-0.033335}
++ 2260n {vcm-0.033335} 2262n {vcm-0.05}
++ 2360n {vcm-0.05} 2362n {vcm-0.066665}
++ 2460n {vcm-0.066665} 2462n {vcm-0.083335}
++ 2560n {vcm-0.083335} 2562n {vcm-0.1}
++ 2660n {vcm-0.1} 2662n {vcm-0.116665}
++ 2760n {vcm-0.116665} 2762n {vcm-0.133335}
++ 2860n {vcm-0.133335} 2862n {vcm-0.15}
++ 2960n {vcm-0.15} 2962n {vcm-0.166665}
++ 3060n {vcm-0.166665} 3062n {vcm-0.183335}
++ 3160n {vcm-0.183335} 3162n {vcm-0.2}
++ 3260n {vcm-0.2} 3262n {vcm-0.216665}
++ 3360n {vcm-0.216665} 3362n {vcm-0.233335}
++ 3460n {vcm-0.233335} 3462n {vcm-0.25})
+rinp  inpsrc vinp 100
+rinn  innsrc vinn 100
+
+* --------------------------------------------------------------------------
+* Stages
+* --------------------------------------------------------------------------
+
+xst1 vinp vinn t75p t37p t37n t75n mux0 0 0 0 0
++ s1_rst s1_trk s1_hold s1_cmp s1_dac d1hi d1lo c1hi c1lo r1p r1n
++ obias1 cmref1 vcm vrefp vrefn vdda 0 mdac1
+
+xst2 r1p r1n t75p t75n s2_rst s2_trk s2_hold s2_cmp s2_dac d2hi d2lo
++ c2hi c2lo r2p r2n obias2 cmref2 vcm vrefp vrefn vdda 0 mdac2
+
+* SAR array as the load of stage 2
+xsar r2p r2n sar_trk sar_clk 0 0 0 0 0 0 0 0 0 0 cmp vcm vrefp vrefn vdda 0 sar
+
+.csparam vh={vddd/2}
+
+.control
+option klu
+save vinp vinn r1p r1n d1hi d1lo
+tran 1n 3605.3n
+
+* residue 0.5 ns before stage 2 samples it, input 1 ns before stage 1 samples
+meas tran vin1 find par('v(vinp)-v(vinn)') at=524n
+meas tran res1 find par('v(r1p)-v(r1n)') at=604.5n
+meas tran hi1 find v(d1hi) at=604.5n
+meas tran lo1 find v(d1lo) at=604.5n
+meas tran vin2 find par('v(vinp)-v(vinn)') at=624n
+meas tran res2 find par('v(r1p)-v(r1n)') at=704.5n
+meas tran hi2 find v(d1hi) at=704.5n
+meas tran lo2 find v(d1lo) at=704.5n
+meas tran vin3 find par('v(vinp)-v(vinn)') at=724n
+meas tran res3 find par('v(r1p)-v(r1n)') at=804.5n
+meas tran hi3 find v(d1hi) at=804.5n
+meas tran lo3 find v(d1lo) at=804.5n
+meas tran vin4 find par('v(vinp)-v(vinn)') at=824n
+meas tran res4 find par('v(r1p)-v(r1n)') at=904.5n
+meas tran hi4 find v(d1hi) at=904.5n
+meas tran lo4 find v(d1lo) at=904.5n
+meas tran vin5 find par('v(vinp)-v(vinn)') at=924n
+meas tran res5 find par('v(r1p)-v(r1n)') at=1004.5n
+meas tran hi5 find v(d1hi) at=1004.5n
+meas tran lo5 find v(d1lo) at=1004.5n
+meas tran vin6 find par('v(vinp)-v(vinn)') at=1024n
+meas tran res6 find par('v(r1p)-v(r1n)') at=1104.5n
+meas tran hi6 find v(d1hi) at=1104.5n
+meas tran lo6 find v(d1lo) at=1104.5n
+meas tran vin7 find par('v(vinp)-v(vinn)') at=1124n
+meas tran res7 find par('v(r1p)-v(r1n)') at=1204.5n
+meas tran hi7 find v(d1hi) at=1204.5n
+meas tran lo7 find v(d1lo) at=1204.5n
+meas tran vin8 find par('v(vinp)-v(vinn)') at=1224n
+meas tran res8 find par('v(r1p)-v(r1n)') at=1304.5n
+meas tran hi8 find v(d1hi) at=1304.5n
+meas tran lo8 find v(d1lo) at=1304.5n
+meas tran vin9 find par('v(vinp)-v(vinn)') at=1324n
+meas tran res9 find par('v(r1p)-v(r1n)') at=1404.5n
+meas tran hi9 find v(d1hi) at=1404.5n
+meas tran lo9 find v(d1lo) at=1404.5n
+meas tran vin10 find par('v(vinp)-v(vinn)') at=1424n
+meas tran res10 find par('v(r1p)-v(r1n)') at=1504.5n
+meas tran hi10 find v(d1hi) at=1504.5n
+meas tran lo10 find v(d1lo) at=1504.5n
+meas tran vin11 find par('v(vinp)-v(vinn)') at=1524n
+meas tran res11 find par('v(r1p)-v(r1n)') at=1604.5n
+meas tran hi11 find v(d1hi) at=1604.5n
+meas tran lo11 find v(d1lo) at=1604.5n
+meas tran vin12 find par('v(vinp)-v(vinn)') at=1624n
+meas tran res12 find par('v(r1p)-v(r1n)') at=1704.5n
+meas tran hi12 find v(d1hi) at=1704.5n
+meas tran lo12 find v(d1lo) at=1704.5n
+meas tran vin13 find par('v(vinp)-v(vinn)') at=1724n
+meas tran res13 find par('v(r1p)-v(r1n)') at=1804.5n
+meas tran hi13 find v(d1hi) at=1804.5n
+meas tran lo13 find v(d1lo) at=1804.5n
+meas tran vin14 find par('v(vinp)-v(vinn)') at=1824n
+meas tran res14 find par('v(r1p)-v(r1n)') at=1904.5n
+meas tran hi14 find v(d1hi) at=1904.5n
+meas tran lo14 find v(d1lo) at=1904.5n
+meas tran vin15 find par('v(vinp)-v(vinn)') at=1924n
+meas tran res15 find par('v(r1p)-v(r1n)') at=2004.5n
+meas tran hi15 find v(d1hi) at=2004.5n
+meas tran lo15 find v(d1lo) at=2004.5n
+meas tran vin16 find par('v(vinp)-v(vinn)') at=2024n
+meas tran res16 find par('v(r1p)-v(r1n)') at=2104.5n
+meas tran hi16 find v(d1hi) at=2104.5n
+meas tran lo16 find v(d1lo) at=2104.5n
+meas tran vin17 find par('v(vinp)-v(vinn)') at=2124n
+meas tran res17 find par('v(r1p)-v(r1n)') at=2204.5n
+meas tran hi17 find v(d1hi) at=2204.5n
+meas tran lo17 find v(d1lo) at=2204.5n
+meas tran vin18 find par('v(vinp)-v(vinn)') at=2224n
+meas tran res18 find par('v(r1p)-v(r1n)') at=2304.5n
+meas tran hi18 find v(d1hi) at=2304.5n
+meas tran lo18 find v(d1lo) at=2304.5n
+meas tran vin19 find par('v(vinp)-v(vinn)') at=2324n
+meas tran res19 find par('v(r1p)-v(r1n)') at=2404.5n
+meas tran hi19 find v(d1hi) at=2404.5n
+meas tran lo19 find v(d1lo) at=2404.5n
+meas tran vin20 find par('v(vinp)-v(vinn)') at=2424n
+meas tran res20 find par('v(r1p)-v(r1n)') at=2504.5n
+meas tran hi20 find v(d1hi) at=2504.5n
+meas tran lo20 find v(d1lo) at=2504.5n
+meas tran vin21 find par('v(vinp)-v(vinn)') at=2524n
+meas tran res21 find par('v(r1p)-v(r1n)') at=2604.5n
+meas tran hi21 find v(d1hi) at=2604.5n
+meas tran lo21 find v(d1lo) at=2604.5n
+meas tran vin22 find par('v(vinp)-v(vinn)') at=2624n
+meas tran res22 find par('v(r1p)-v(r1n)') at=2704.5n
+meas tran hi22 find v(d1hi) at=2704.5n
+meas tran lo22 find v(d1lo) at=2704.5n
+meas tran vin23 find par('v(vinp)-v(vinn)') at=2724n
+meas tran res23 find par('v(r1p)-v(r1n)') at=2804.5n
+meas tran hi23 find v(d1hi) at=2804.5n
+meas tran lo23 find v(d1lo) at=2804.5n
+meas tran vin24 find par('v(vinp)-v(vinn)') at=2824n
+meas tran res24 find par('v(r1p)-v(r1n)') at=2904.5n
+meas tran hi24 find v(d1hi) at=2904.5n
+meas tran lo24 find v(d1lo) at=2904.5n
+meas tran vin25 find par('v(vinp)-v(vinn)') at=2924n
+meas tran res25 find par('v(r1p)-v(r1n)') at=3004.5n
+meas tran hi25 find v(d1hi) at=3004.5n
+meas tran lo25 find v(d1lo) at=3004.5n
+meas tran vin26 find par('v(vinp)-v(vinn)') at=3024n
+meas tran res26 find par('v(r1p)-v(r1n)') at=3104.5n
+meas tran hi26 find v(d1hi) at=3104.5n
+meas tran lo26 find v(d1lo) at=3104.5n
+meas tran vin27 find par('v(vinp)-v(vinn)') at=3124n
+meas tran res27 find par('v(r1p)-v(r1n)') at=3204.5n
+meas tran hi27 find v(d1hi) at=3204.5n
+meas tran lo27 find v(d1lo) at=3204.5n
+meas tran vin28 find par('v(vinp)-v(vinn)') at=3224n
+meas tran res28 find par('v(r1p)-v(r1n)') at=3304.5n
+meas tran hi28 find v(d1hi) at=3304.5n
+meas tran lo28 find v(d1lo) at=3304.5n
+meas tran vin29 find par('v(vinp)-v(vinn)') at=3324n
+meas tran res29 find par('v(r1p)-v(r1n)') at=3404.5n
+meas tran hi29 find v(d1hi) at=3404.5n
+meas tran lo29 find v(d1lo) at=3404.5n
+meas tran vin30 find par('v(vinp)-v(vinn)') at=3424n
+meas tran res30 find par('v(r1p)-v(r1n)') at=3504.5n
+meas tran hi30 find v(d1hi) at=3504.5n
+meas tran lo30 find v(d1lo) at=3504.5n
+meas tran vin31 find par('v(vinp)-v(vinn)') at=3524n
+meas tran res31 find par('v(r1p)-v(r1n)') at=3604.5n
+meas tran hi31 find v(d1hi) at=3604.5n
+meas tran lo31 find v(d1lo) at=3604.5n
+.endc

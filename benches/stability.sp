@@ -1,0 +1,221 @@
+* stability: differential and common-mode loop gain of both stages in hold
+* ==========================================================================
+* stability.sp  Loop gain of both stages in the hold phase
+* ==========================================================================
+
+* --------------------------------------------------------------------------
+* Supplies, references and bias
+* --------------------------------------------------------------------------
+
+Vdda   vdda  0     {vdd}
+Vddd   vddd  0     {vddd}
+Vrp    vrp0  0     {vrefp}
+Vrn    vrn0  0     {vrefn}
+Vcm    vcm0  0     {vcm}
+Rrp    vrp0  vrefp 10
+Rrn    vrn0  vrefn 10
+Rcm    vcm0  vcm   10
+XDrp   vrefp 0     cap_cmim w=80u l=80u
+XDrn   vrefn 0     cap_cmim w=80u l=80u
+XDcm   vcm   0     cap_cmim w=80u l=80u
+Ib     vdda  ibias 10u
+Rib    vdda  ibias 10meg
+
+Xbias  ibias b_ota1 b_ota2 b_cm1 b_cm2 vdda 0 bias
+
+* --------------------------------------------------------------------------
+* Phases, held in hold
+* --------------------------------------------------------------------------
+
+Vtrk   trk0  0     0
+Vhld   hld0  0     {vddd}
+Xbt    trk   trk0  vddd 0 sg13g2_buf_4
+Xbh    hld   hld0  vddd 0 sg13g2_buf_4
+
+* --------------------------------------------------------------------------
+* Stage 1 in hold
+* --------------------------------------------------------------------------
+
+* Loop break at the OTA outputs: a series source and a shunt current on
+* each side, driven in differential or common mode.
+Xo1    s1p   s1n   a1p   a1n   cmc1  b_ota1 vdda 0 ota1
+Vi1p   a1p   o1p   dc 0 ac 0
+Vi1n   a1n   o1n   dc 0 ac 0
+Ii1p   0     o1p   dc 0 ac 0
+Ii1n   0     o1n   dc 0 ac 0
+Xc1    o1p   o1n   cmc1  vcm   b_cm1 trk hld vdda 0 cmfb_sc
+
+* Cf1 and the Cs1 halves: the closed feedback and sub-DAC switches (about
+* 100 ohm against 1.2 pF, a pole near 1.3 GHz) are left out of the loop.
+XCf1p  s1n   o1p   cap_cmim w=28.3u l=28.3u
+XCf1n  s1p   o1n   cap_cmim w=28.3u l=28.3u
+XCa1p  s1p   vrefp cap_cmim w=20u l=20u
+XCb1p  s1p   vrefn cap_cmim w=20u l=20u
+XCa1n  s1n   vrefp cap_cmim w=20u l=20u
+XCb1n  s1n   vrefn cap_cmim w=20u l=20u
+Xw1p   s1p   0     cparasitic c=20f
+Xw1n   s1n   0     cparasitic c=20f
+
+* Stage-2 sampling capacitors, top plates reset to vrefn, as the load; the
+* closed bootstrapped input switch is left out. Sub-ADC2 inputs and wires
+* are estimated as 40 fF per side.
+XCl1p  t2p   o1p   cap_cmim w=28.5u l=28.5u
+XCl1n  t2n   o1n   cap_cmim w=28.5u l=28.5u
+XRs2p  t2p   trk   vrefn 0 sg13_lv_nmos w=4u l=0.13u
+XRs2n  t2n   trk   vrefn 0 sg13_lv_nmos w=4u l=0.13u
+Xw2p   o1p   0     cparasitic c=40f
+Xw2n   o1n   0     cparasitic c=40f
+
+* DC state of the floating nodes, which the capacitors set in the circuit:
+* each summing node follows its feedback capacitor's output through the
+* divider Cf/(Cf + Cs), and cmc sits where the charge on the CMFB capacitors
+* holds it. The 1 GH chokes are open at every frequency of the sweep.
+Eq1p   e1p   0     value={v(vrefn) + 0.5*(v(o1n) - v(vcm))}
+Eq1n   e1n   0     value={v(vrefn) + 0.5*(v(o1p) - v(vcm))}
+Lq1p   s1p   e1p   1g
+Lq1n   s1n   e1n   1g
+Ecm1   q1    0     value={v(b_cm1) + (v(o1p)+v(o1n))/2 - v(vcm)}
+Lq1    q1    cmc1  1g
+
+* --------------------------------------------------------------------------
+* Stage 2 in hold
+* --------------------------------------------------------------------------
+
+Xo2    s2p   s2n   a2p   a2n   cmc2  b_ota2 vdda 0 ota2
+Vi2p   a2p   o2p   dc 0 ac 0
+Vi2n   a2n   o2n   dc 0 ac 0
+Ii2p   0     o2p   dc 0 ac 0
+Ii2n   0     o2n   dc 0 ac 0
+Xc2    o2p   o2n   cmc2  vcm   b_cm2 trk hld vdda 0 cmfb_sc
+
+* Cf2 = 0.6 pF and Cs2 halves of 0.309 pF
+XCf2p  s2n   o2p   cap_cmim w=20u l=20u
+XCf2n  s2p   o2n   cap_cmim w=20u l=20u
+XCa2p  s2p   vrefp cap_cmim w=14.35u l=14.35u
+XCb2p  s2p   vrefn cap_cmim w=14.35u l=14.35u
+XCa2n  s2n   vrefp cap_cmim w=14.35u l=14.35u
+XCb2n  s2n   vrefn cap_cmim w=14.35u l=14.35u
+Xw3p   s2p   0     cparasitic c=15f
+Xw3n   s2n   0     cparasitic c=15f
+
+* SAR array top plates (0.55 pF per side) with their bottom plates on the
+* references; SAR comparator input and wires estimated as 25 fF per side.
+XCl2p  o2p   vrefn cap_cmim w=19.1u l=19.1u
+XCl2n  o2n   vrefn cap_cmim w=19.1u l=19.1u
+Xw4p   o2p   0     cparasitic c=25f
+Xw4n   o2n   0     cparasitic c=25f
+
+Eq2p   e2p   0     value={v(vrefn) + 0.5*(v(o2n) - v(vcm))}
+Eq2n   e2n   0     value={v(vrefn) + 0.5*(v(o2p) - v(vcm))}
+Lq2p   s2p   e2p   1g
+Lq2n   s2n   e2n   1g
+Ecm2   q2    0     value={v(b_cm2) + (v(o2p)+v(o2n))/2 - v(vcm)}
+Lq2    q2    cmc2  1g
+
+* The operating point has four nested loops and needs more Newton
+* iterations than the default; the nodesets give it a starting point.
+.option itl1=2000
+.nodeset v(o1p)=0.6 v(o1n)=0.6 v(o2p)=0.6 v(o2n)=0.6 v(s1p)=0.3 v(s1n)=0.3
+.nodeset v(s2p)=0.3 v(s2n)=0.3 v(cmc1)=0.7 v(cmc2)=0.7
+
+.control
+set num_threads=1
+
+* Each loop gain combines a voltage and a current injection at the break,
+* T = (Tv Ti - 1)/(Tv + Ti + 2) with Tv = -v(a)/v(o) and Ti = -i(a to o)/i(o),
+* which is exact for a loop with loading on both sides of the break.
+
+* stage 1, differential
+alter Vi1p ac = 1
+alter Vi1n ac = -1
+ac dec 40 100k 10g
+let tv = -(v(a1p)-v(a1n))/(v(o1p)-v(o1n))
+alter Vi1p ac = 0
+alter Vi1n ac = 0
+alter Ii1p ac = 1
+alter Ii1n ac = -1
+ac dec 40 100k 10g
+let ia = i(Vi1p)-i(Vi1n)
+let ti = -ia/(ia + 2)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+meas ac fc_ota1 when tm=1
+meas ac ph_ota1 find tp when tm=1
+let ota1_fc_mhz = fc_ota1/1e6
+let ota1_pm_deg = 180 + ph_ota1
+let ota1_t0_db = db(tm[0])
+print ota1_pm_deg ota1_fc_mhz ota1_t0_db
+alter Ii1p ac = 0
+alter Ii1n ac = 0
+* stage 1, common mode
+alter Vi1p ac = 1
+alter Vi1n ac = 1
+ac dec 40 100k 10g
+let tv = -(v(a1p)+v(a1n))/(v(o1p)+v(o1n))
+alter Vi1p ac = 0
+alter Vi1n ac = 0
+alter Ii1p ac = 1
+alter Ii1n ac = 1
+ac dec 40 100k 10g
+let ia = i(Vi1p)+i(Vi1n)
+let ti = -ia/(ia + 2)
+let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+meas ac fc_cm1 when tm=1
+meas ac ph_cm1 find tp when tm=1
+let cm1_fc_mhz = fc_cm1/1e6
+let cm1_pm_deg = 180 + ph_cm1
+let cm1_t0_db = db(tm[0])
+print cm1_pm_deg cm1_fc_mhz cm1_t0_db
+alter Ii1p ac = 0
+alter Ii1n ac = 0
+* stage 2, differential
+alter Vi2p ac = 1
+alter Vi2n ac = -1
+ac dec 40 100k 10g
+let tv = -(v(a2p)-v(a2n))/(v(o2p)-v(o2n))
+alter Vi2p ac = 0
+alter Vi2n ac = 0
+alter Ii2p ac = 1
+alter Ii2n ac = -1
+ac dec 40 100k 10g
+let ia = i(Vi2p)-i(Vi2n)
+let ti = -ia/(ia + 2)
+let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+meas ac fc_ota2 when tm=1
+meas ac ph_ota2 find tp when tm=1
+let ota2_fc_mhz = fc_ota2/1e6
+let ota2_pm_deg = 180 + ph_ota2
+let ota2_t0_db = db(tm[0])
+print ota2_pm_deg ota2_fc_mhz ota2_t0_db
+alter Ii2p ac = 0
+alter Ii2n ac = 0
+* stage 2, common mode
+alter Vi2p ac = 1
+alter Vi2n ac = 1
+ac dec 40 100k 10g
+let tv = -(v(a2p)+v(a2n))/(v(o2p)+v(o2n))
+alter Vi2p ac = 0
+alter Vi2n ac = 0
+alter Ii2p ac = 1
+alter Ii2n ac = 1
+ac dec 40 100k 10g
+let ia = i(Vi2p)+i(Vi2n)
+let ti = -ia/(ia + 2)
+let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+meas ac fc_cm2 when tm=1
+meas ac ph_cm2 find tp when tm=1
+let cm2_fc_mhz = fc_cm2/1e6
+let cm2_pm_deg = 180 + ph_cm2
+let cm2_t0_db = db(tm[0])
+print cm2_pm_deg cm2_fc_mhz cm2_t0_db
+alter Ii2p ac = 0
+alter Ii2n ac = 0
+.endc
+.end

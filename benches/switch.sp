@@ -1,0 +1,188 @@
+switch: bootstrapped switch on-resistance, terminal voltages and power
+* ==========================================================================
+* switch.sp  Bootstrapped switch Ron, stress and power
+* ==========================================================================
+
+* --------------------------------------------------------------------------
+* Supplies and clock
+* --------------------------------------------------------------------------
+Vdda   vdda  0 {vdd}
+Vddd   vddd  0 {vddd}
+Vrail  vrail 0 {vdd}
+Vpwr   vpwr  0 {vdd}
+
+* one conversion every 100 ns, switch on from 10 to 60 ns
+Vph    phsrc 0 pulse(0 {vddd} 10n 100p 100p 49.9n 100n)
+Rph    phsrc ph 50
+Xbuf   clk   ph  vddd 0 sg13g2_buf_2
+Xinv   clkb  ph  vddd 0 sg13g2_inv_2
+Xwc    clk   0   cparasitic c=10f
+Xwcb   clkb  0   cparasitic c=10f
+
+* --------------------------------------------------------------------------
+* Ron: one input level per conversion, 0.3 to 0.9 V
+* --------------------------------------------------------------------------
+Vron   ronsrc 0 pwl(0 0.3 95n 0.3 95.5n 0.4 195n 0.4 195.5n 0.5 295n 0.5 295.5n 0.6
++                   395n 0.6 395.5n 0.7 495n 0.7 495.5n 0.8 595n 0.8 595.5n 0.9)
+Rron   ronsrc ronin 100
+Xron   ronin ronout clk clkb vdda 0 bootstrap_switch
+Cron   ronout 0 1.2p
+Vprb   ronsnk 0 pwl(0 0.28 95n 0.28 95.5n 0.38 195n 0.38 195.5n 0.48 295n 0.48 295.5n 0.58
++                   395n 0.58 395.5n 0.68 495n 0.68 495.5n 0.78 595n 0.78 595.5n 0.88)
+Rprb   ronout ronmeas 1k
+Vimeas ronmeas ronsnk 0
+
+* --------------------------------------------------------------------------
+* Pedestal: the same levels into 1.2 pF alone
+* --------------------------------------------------------------------------
+Vped   pedsrc 0 pwl(0 0.3 95n 0.3 95.5n 0.4 195n 0.4 195.5n 0.5 295n 0.5 295.5n 0.6
++                   395n 0.6 395.5n 0.7 495n 0.7 495.5n 0.8 595n 0.8 595.5n 0.9)
+Rped   pedsrc pedin 100
+Xped   pedin pedout clk clkb vdda 0 bootstrap_switch
+Cped   pedout 0 1.2p
+
+* --------------------------------------------------------------------------
+* Rail inputs: 0 V for three conversions, then vdd
+* --------------------------------------------------------------------------
+Vrin   railsrc 0 pwl(0 0 295n 0 295.5n {vdd})
+Rrin   railsrc railin 100
+Xrail  railin railout clk clkb vrail 0 bootstrap_switch
+Crail  railout 0 1.2p
+
+* --------------------------------------------------------------------------
+* Power: a 1 MHz input into 1.2 pF
+* --------------------------------------------------------------------------
+Vpin   pwrsrc 0 sin(0.6 0.3 1.1e6)
+Rpin   pwrsrc pwrin 100
+Xpwr   pwrin pwrout clk clkb vpwr 0 bootstrap_switch
+Cpwr   pwrout 0 1.2p
+
+.control
+set num_threads=1
+save v(ronin) v(ronout) v(pedsrc) v(pedout) i(vimeas) i(vpwr)
++ v(railin) v(railout) v(clk) v(clkb) v(vrail) v(vpwr)
++ v(xrail.gate) v(xrail.top) v(xrail.bot) v(xrail.pg) v(xrail.mid)
+tran 50p 700n
+let vdrop = v(ronin) - v(ronout)
+
+* Ron at the end of each on phase
+let ronmax = 0
+let ronmin = 1e9
+let ronsum = 0
+let k = 0
+while k < 7
+  let tm = 59n + k * 100n
+  meas tran vsw find vdrop at=$&tm
+  meas tran isw find i(vimeas) at=$&tm
+  let ron = vsw / isw
+  if ron > ronmax
+    let ronmax = ron
+  end
+  if ron < ronmin
+    let ronmin = ron
+  end
+  let ronsum = ronsum + ron
+  let k = k + 1
+end
+let ronmean = ronsum / 7
+let spread = 100 * (ronmax - ronmin) / ronmean
+echo ron_max_ohm = $&ronmax
+echo ron_min_ohm = $&ronmin
+echo ron_spread_pct = $&spread
+
+* held value after the switch opens, against the source
+let pedmax = -1e3
+let pedmin = 1e3
+let k = 0
+while k < 7
+  let tm = 59n + k * 100n
+  let th = 65n + k * 100n
+  meas tran vsrc find v(pedsrc) at=$&tm
+  meas tran vheld find v(pedout) at=$&th
+  let ped = 1000 * (vheld - vsrc)
+  if ped > pedmax
+    let pedmax = ped
+  end
+  if ped < pedmin
+    let pedmin = ped
+  end
+  let k = k + 1
+end
+echo pedestal_max_mv = $&pedmax
+echo pedestal_min_mv = $&pedmin
+
+* largest terminal-pair voltage over the rail run
+let nin   = v(railin)
+let nout  = v(railout)
+let ngate = v(xrail.gate)
+let ntop  = v(xrail.top)
+let nbot  = v(xrail.bot)
+let npg   = v(xrail.pg)
+let nmid  = v(xrail.mid)
+let nclk  = v(clk)
+let nclkb = v(clkb)
+let nvdd  = v(vrail)
+let nzero = nin * 0
+
+* every device of the cell, as drain gate source bulk, in the cell's order
+define mx(xa, xb) (xa + xb + abs(xa - xb)) / 2
+define oxide(xd, xg, xs) vecmax(mx(abs(xg - xs), abs(xg - xd)))
+define channel(xd, xs) vecmax(abs(xd - xs))
+define junction(xd, xs, xb) vecmax(mx(abs(xs - xb), abs(xd - xb)))
+let oxmax = 0
+let dsmax = 0
+let jnmax = 0
+let oxmax = mx(oxmax, oxide(nout, ngate, nin))
+let dsmax = mx(dsmax, channel(nout, nin))
+let jnmax = mx(jnmax, junction(nout, nin, nzero))
+let oxmax = mx(oxmax, oxide(nout, nclkb, nin))
+let dsmax = mx(dsmax, channel(nout, nin))
+let jnmax = mx(jnmax, junction(nout, nin, nvdd))
+let oxmax = mx(oxmax, oxide(nvdd, ngate, ntop))
+let dsmax = mx(dsmax, channel(nvdd, ntop))
+let jnmax = mx(jnmax, junction(nvdd, ntop, ntop))
+let oxmax = mx(oxmax, oxide(nbot, nclkb, nzero))
+let dsmax = mx(dsmax, channel(nbot, nzero))
+let jnmax = mx(jnmax, junction(nbot, nzero, nzero))
+let oxmax = mx(oxmax, oxide(nbot, ngate, nin))
+let dsmax = mx(dsmax, channel(nbot, nin))
+let jnmax = mx(jnmax, junction(nbot, nin, nzero))
+let oxmax = mx(oxmax, oxide(ngate, npg, ntop))
+let dsmax = mx(dsmax, channel(ngate, ntop))
+let jnmax = mx(jnmax, junction(ngate, ntop, ntop))
+let oxmax = mx(oxmax, oxide(npg, nclk, nvdd))
+let dsmax = mx(dsmax, channel(npg, nvdd))
+let jnmax = mx(jnmax, junction(npg, nvdd, nvdd))
+let oxmax = mx(oxmax, oxide(npg, nclk, nbot))
+let dsmax = mx(dsmax, channel(npg, nbot))
+let jnmax = mx(jnmax, junction(npg, nbot, nzero))
+let oxmax = mx(oxmax, oxide(npg, ngate, nbot))
+let dsmax = mx(dsmax, channel(npg, nbot))
+let jnmax = mx(jnmax, junction(npg, nbot, nzero))
+let oxmax = mx(oxmax, oxide(ngate, npg, nmid))
+let dsmax = mx(dsmax, channel(ngate, nmid))
+let jnmax = mx(jnmax, junction(ngate, nmid, nzero))
+let oxmax = mx(oxmax, oxide(nmid, nclkb, nzero))
+let dsmax = mx(dsmax, channel(nmid, nzero))
+let jnmax = mx(jnmax, junction(nmid, nzero, nzero))
+let oxmax = mx(oxmax, oxide(nmid, nclk, nbot))
+let dsmax = mx(dsmax, channel(nmid, nbot))
+let jnmax = mx(jnmax, junction(nmid, nbot, nzero))
+let pairmax = mx(mx(oxmax, dsmax), jnmax)
+echo max_pair_v = $&pairmax
+echo max_oxide_v = $&oxmax
+echo max_vds_v = $&dsmax
+echo max_junction_v = $&jnmax
+
+* boosted gate to substrate while the channel is on
+let gb = vecmax(ngate)
+echo gate_bulk_v = $&gb
+
+* supply power of one switch over five conversions
+meas tran ipwr avg i(vpwr) from=100n to=600n
+meas tran vsup avg v(vpwr) from=100n to=600n
+let pw = -ipwr * vsup * 1e6
+echo power_uw = $&pw
+.endc
+
+.end

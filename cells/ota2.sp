@@ -1,0 +1,88 @@
+* ==========================================================================
+* ota2.sp  Stage-2 two-stage Miller OTA
+* ==========================================================================
+
+* inp inn    gates of the PMOS input pair, common mode 0.30 V
+* outp outn  outputs, common mode 0.60 V, outp follows inp
+* cmc        common-mode control from cmfb_sc, gates of the output PMOS loads
+* bias       input diode, the bias block sinks 10 uA from it
+.subckt ota2 inp inn outp outn cmc bias vdd vss
+
+* --------------------------------------------------------------------------
+* Bias
+* --------------------------------------------------------------------------
+
+* 6 um fingers at L = 1 um: 1.7 uA/um, same as every tail finger
+XMB    bias bias vdd  vdd sg13_lv_pmos w=6u   l=1u
+XMBC   vc2  bias vdd  vdd sg13_lv_pmos w=3u   l=1u
+* 10 uA/um at L = 2 um puts vc2 one cascode Vgs above a 0.15-0.25 V drain
+XMVC   vc2  vc2  vss  vss sg13_lv_nmos w=0.5u l=2u
+
+* --------------------------------------------------------------------------
+* First stage
+* --------------------------------------------------------------------------
+
+* 120 uA tail, 12 fingers of the bias diode
+XMT    tail bias vdd  vdd sg13_lv_pmos w=72u  l=1u   ng=12
+* 0.4 uA/um: weak inversion at 0.30 V input common mode, Vsg 0.47 V at ss_cold
+XM1    o1a  inp  tail vdd sg13_lv_pmos w=150u l=0.3u ng=15
+XM2    o1b  inn  tail vdd sg13_lv_pmos w=150u l=0.3u ng=15
+* 5 uA/um at L = 1 um: low gm against the input pair for noise
+XMLa   la   w    vss  vss sg13_lv_nmos w=12u  l=1u   ng=2
+XMLb   lb   w    vss  vss sg13_lv_nmos w=12u  l=1u   ng=2
+* cascodes keep la/lb at the drain level of the w diode below
+XMLCa  o1a  vc2  la   vss sg13_lv_nmos w=15u  l=0.3u ng=2
+XMLCb  o1b  vc2  lb   vss sg13_lv_nmos w=15u  l=0.3u ng=2
+
+* --------------------------------------------------------------------------
+* First-stage common mode
+* --------------------------------------------------------------------------
+
+* Replicas of the drivers sense the o1 common mode and set the load current
+* through the w diode, so the first stage needs no second CMFB input.
+* one driver finger
+XMXa   dx   o1a  vss  vss sg13_lv_nmos w=1.5u l=0.5u
+XMXb   dx   o1b  vss  vss sg13_lv_nmos w=1.5u l=0.5u
+XMKx   y    vc2  dx   vss sg13_lv_nmos w=5u   l=0.3u
+* L = 0.5 um mirror, 1:1
+XMPY   y    y    vdd  vdd sg13_lv_pmos w=4u   l=0.5u
+XMPW   w    y    vdd  vdd sg13_lv_pmos w=4u   l=0.5u
+* w diode: one third of a load, cascoded like the loads
+XMNWC  w    vc2  lw   vss sg13_lv_nmos w=5u   l=0.3u
+XMNW   lw   w    vss  vss sg13_lv_nmos w=4u   l=1u
+
+* --------------------------------------------------------------------------
+* Second stage
+* --------------------------------------------------------------------------
+
+* 18 replica fingers, 6 uA/um at L = 0.5 um: gm 2.3 mS for the 1.2 pF load
+XMDa   da   o1a  vss  vss sg13_lv_nmos w=27u  l=0.5u ng=18
+XMDb   db   o1b  vss  vss sg13_lv_nmos w=27u  l=0.5u ng=18
+* cascodes hold da/db near 0.2 V, so outputs reach 0.30 V
+XMKa   outp vc2  da   vss sg13_lv_nmos w=60u  l=0.3u ng=15
+XMKb   outn vc2  db   vss sg13_lv_nmos w=60u  l=0.3u ng=15
+* 1.2 uA/um at L = 0.7 um: saturated with 0.18 V across at ss_cold
+XMPa   outp cmc  vdd  vdd sg13_lv_pmos w=145u l=0.7u ng=29
+XMPb   outn cmc  vdd  vdd sg13_lv_pmos w=145u l=0.7u ng=29
+
+* --------------------------------------------------------------------------
+* Compensation
+* --------------------------------------------------------------------------
+
+* 1 pF Miller capacitors; 3.5 squares of rppd put the zero near p2
+XRa    o1a  za   vss  rppd w=1u l=3.5u
+XRb    o1b  zb   vss  rppd w=1u l=3.5u
+XCa    za   outp cap_cmim w=25.8u l=25.8u
+XCb    zb   outn cap_cmim w=25.8u l=25.8u
+
+* --------------------------------------------------------------------------
+* Wire loads
+* --------------------------------------------------------------------------
+
+Xw1    outp vss  cparasitic c=10f
+Xw2    outn vss  cparasitic c=10f
+Xw3    o1a  vss  cparasitic c=5f
+Xw4    o1b  vss  cparasitic c=5f
+Xw5    tail vss  cparasitic c=5f
+Xw6    cmc  vss  cparasitic c=5f
+.ends ota2
