@@ -122,20 +122,21 @@ save vinp vinn code wdata caldone dvalid vdda vddd refp refn refcm ibias
 + i(vdda) i(vddd) i(vrefp) i(vrefn) i(vvcm)
 * A stop time on a clock edge hung ngspice with d_cosim, so it is 0.3 ns off
 tran 1n 3600.3n
+let vin_diff = v(vinp)-v(vinn)
 
 * input at each sampling edge, code at each dvalid
-meas tran vin1 find par('v(vinp)-v(vinn)') at=2264n
-meas tran vin2 find par('v(vinp)-v(vinn)') at=2384n
-meas tran vin3 find par('v(vinp)-v(vinn)') at=2484n
-meas tran vin4 find par('v(vinp)-v(vinn)') at=2584n
-meas tran vin5 find par('v(vinp)-v(vinn)') at=2684n
-meas tran vin6 find par('v(vinp)-v(vinn)') at=2784n
-meas tran vin7 find par('v(vinp)-v(vinn)') at=2884n
-meas tran vin8 find par('v(vinp)-v(vinn)') at=2984n
-meas tran vin9 find par('v(vinp)-v(vinn)') at=3084n
-meas tran vin10 find par('v(vinp)-v(vinn)') at=3184n
-meas tran vin11 find par('v(vinp)-v(vinn)') at=3284n
-meas tran vin12 find par('v(vinp)-v(vinn)') at=3384n
+meas tran vin1 find vin_diff at=2264n
+meas tran vin2 find vin_diff at=2384n
+meas tran vin3 find vin_diff at=2484n
+meas tran vin4 find vin_diff at=2584n
+meas tran vin5 find vin_diff at=2684n
+meas tran vin6 find vin_diff at=2784n
+meas tran vin7 find vin_diff at=2884n
+meas tran vin8 find vin_diff at=2984n
+meas tran vin9 find vin_diff at=3084n
+meas tran vin10 find vin_diff at=3184n
+meas tran vin11 find vin_diff at=3284n
+meas tran vin12 find vin_diff at=3384n
 meas tran code1 find v(code) at=2480n
 meas tran code2 find v(code) at=2580n
 meas tran code3 find v(code) at=2680n
@@ -154,7 +155,7 @@ meas tran w2_lo find v(wdata) at=3405n
 meas tran w2_hi find v(wdata) at=3415n
 meas tran w1_lo find v(wdata) at=3425n
 meas tran w1_hi find v(wdata) at=3435n
-meas tran cal_done_ns when v(caldone)=$&vh rise=1
+meas tran t_cal_done when v(caldone)=$&vh rise=1
 
 * non-overlap gaps in one normal frame: edge 0 at 2965 ns, edge 2 at 2985 ns
 meas tran gap1 trig v(xadc.s2_rst) val=$&vh fall=1 td=2960n targ v(xadc.s2_trk) val=$&vh fall=1 td=2960n
@@ -169,16 +170,22 @@ meas tran gap9 trig v(xadc.s2_hold) val=$&vh fall=1 td=2980n targ v(xadc.s2_trk)
 meas tran gap10 trig v(xadc.s2_dac) val=$&vh fall=1 td=2980n targ v(xadc.s2_trk) val=$&vh rise=1 td=2980n
 
 * power over eleven whole conversions
-meas tran pdda avg par('-v(vdda)*i(vdda)') from=2465n to=3565n
-meas tran pddd avg par('-v(vddd)*i(vddd)') from=2465n to=3565n
-meas tran prefp avg par('-v(refp)*i(vrefp)') from=2465n to=3565n
-meas tran prefn avg par('-v(refn)*i(vrefn)') from=2465n to=3565n
-meas tran pvcm avg par('-v(refcm)*i(vvcm)') from=2465n to=3565n
-meas tran pbias avg par('v(ibias)*10u') from=2465n to=3565n
+let pdda_w = -v(vdda)*i(vdda)
+meas tran pdda avg pdda_w from=2465n to=3565n
+let pddd_w = -v(vddd)*i(vddd)
+meas tran pddd avg pddd_w from=2465n to=3565n
+let prefp_w = -v(refp)*i(vrefp)
+meas tran prefp avg prefp_w from=2465n to=3565n
+let prefn_w = -v(refn)*i(vrefn)
+meas tran prefn avg prefn_w from=2465n to=3565n
+let pvcm_w = -v(refcm)*i(vvcm)
+meas tran pvcm avg pvcm_w from=2465n to=3565n
+let pbias_w = v(ibias)*10u
+meas tran pbias avg pbias_w from=2465n to=3565n
 let power_analog_mw = 1e3*(pdda+prefp+prefn+pvcm+pbias)
 let power_cells_mw = 1e3*pddd
 let power_spice_mw = power_analog_mw+power_cells_mw
 print power_analog_mw power_cells_mw power_spice_mw
-let cal_done_ns = cal_done_ns*1e9
+let cal_done_ns = t_cal_done*1e9
 print cal_done_ns
 .endc

@@ -136,130 +136,132 @@ xsar r2p r2n sar_trk sar_clk 0 0 0 0 0 0 0 0 0 0 cmp vcm vrefp vrefn vdda 0 sar
 option klu
 save vinp vinn r1p r1n d1hi d1lo
 tran 1n 3605.3n
+let vin_diff = v(vinp)-v(vinn)
+let res_diff = v(r1p)-v(r1n)
 
 * residue 0.5 ns before stage 2 samples it, input 1 ns before stage 1 samples
-meas tran vin1 find par('v(vinp)-v(vinn)') at=524n
-meas tran res1 find par('v(r1p)-v(r1n)') at=604.5n
+meas tran vin1 find vin_diff at=524n
+meas tran res1 find res_diff at=604.5n
 meas tran hi1 find v(d1hi) at=604.5n
 meas tran lo1 find v(d1lo) at=604.5n
-meas tran vin2 find par('v(vinp)-v(vinn)') at=624n
-meas tran res2 find par('v(r1p)-v(r1n)') at=704.5n
+meas tran vin2 find vin_diff at=624n
+meas tran res2 find res_diff at=704.5n
 meas tran hi2 find v(d1hi) at=704.5n
 meas tran lo2 find v(d1lo) at=704.5n
-meas tran vin3 find par('v(vinp)-v(vinn)') at=724n
-meas tran res3 find par('v(r1p)-v(r1n)') at=804.5n
+meas tran vin3 find vin_diff at=724n
+meas tran res3 find res_diff at=804.5n
 meas tran hi3 find v(d1hi) at=804.5n
 meas tran lo3 find v(d1lo) at=804.5n
-meas tran vin4 find par('v(vinp)-v(vinn)') at=824n
-meas tran res4 find par('v(r1p)-v(r1n)') at=904.5n
+meas tran vin4 find vin_diff at=824n
+meas tran res4 find res_diff at=904.5n
 meas tran hi4 find v(d1hi) at=904.5n
 meas tran lo4 find v(d1lo) at=904.5n
-meas tran vin5 find par('v(vinp)-v(vinn)') at=924n
-meas tran res5 find par('v(r1p)-v(r1n)') at=1004.5n
+meas tran vin5 find vin_diff at=924n
+meas tran res5 find res_diff at=1004.5n
 meas tran hi5 find v(d1hi) at=1004.5n
 meas tran lo5 find v(d1lo) at=1004.5n
-meas tran vin6 find par('v(vinp)-v(vinn)') at=1024n
-meas tran res6 find par('v(r1p)-v(r1n)') at=1104.5n
+meas tran vin6 find vin_diff at=1024n
+meas tran res6 find res_diff at=1104.5n
 meas tran hi6 find v(d1hi) at=1104.5n
 meas tran lo6 find v(d1lo) at=1104.5n
-meas tran vin7 find par('v(vinp)-v(vinn)') at=1124n
-meas tran res7 find par('v(r1p)-v(r1n)') at=1204.5n
+meas tran vin7 find vin_diff at=1124n
+meas tran res7 find res_diff at=1204.5n
 meas tran hi7 find v(d1hi) at=1204.5n
 meas tran lo7 find v(d1lo) at=1204.5n
-meas tran vin8 find par('v(vinp)-v(vinn)') at=1224n
-meas tran res8 find par('v(r1p)-v(r1n)') at=1304.5n
+meas tran vin8 find vin_diff at=1224n
+meas tran res8 find res_diff at=1304.5n
 meas tran hi8 find v(d1hi) at=1304.5n
 meas tran lo8 find v(d1lo) at=1304.5n
-meas tran vin9 find par('v(vinp)-v(vinn)') at=1324n
-meas tran res9 find par('v(r1p)-v(r1n)') at=1404.5n
+meas tran vin9 find vin_diff at=1324n
+meas tran res9 find res_diff at=1404.5n
 meas tran hi9 find v(d1hi) at=1404.5n
 meas tran lo9 find v(d1lo) at=1404.5n
-meas tran vin10 find par('v(vinp)-v(vinn)') at=1424n
-meas tran res10 find par('v(r1p)-v(r1n)') at=1504.5n
+meas tran vin10 find vin_diff at=1424n
+meas tran res10 find res_diff at=1504.5n
 meas tran hi10 find v(d1hi) at=1504.5n
 meas tran lo10 find v(d1lo) at=1504.5n
-meas tran vin11 find par('v(vinp)-v(vinn)') at=1524n
-meas tran res11 find par('v(r1p)-v(r1n)') at=1604.5n
+meas tran vin11 find vin_diff at=1524n
+meas tran res11 find res_diff at=1604.5n
 meas tran hi11 find v(d1hi) at=1604.5n
 meas tran lo11 find v(d1lo) at=1604.5n
-meas tran vin12 find par('v(vinp)-v(vinn)') at=1624n
-meas tran res12 find par('v(r1p)-v(r1n)') at=1704.5n
+meas tran vin12 find vin_diff at=1624n
+meas tran res12 find res_diff at=1704.5n
 meas tran hi12 find v(d1hi) at=1704.5n
 meas tran lo12 find v(d1lo) at=1704.5n
-meas tran vin13 find par('v(vinp)-v(vinn)') at=1724n
-meas tran res13 find par('v(r1p)-v(r1n)') at=1804.5n
+meas tran vin13 find vin_diff at=1724n
+meas tran res13 find res_diff at=1804.5n
 meas tran hi13 find v(d1hi) at=1804.5n
 meas tran lo13 find v(d1lo) at=1804.5n
-meas tran vin14 find par('v(vinp)-v(vinn)') at=1824n
-meas tran res14 find par('v(r1p)-v(r1n)') at=1904.5n
+meas tran vin14 find vin_diff at=1824n
+meas tran res14 find res_diff at=1904.5n
 meas tran hi14 find v(d1hi) at=1904.5n
 meas tran lo14 find v(d1lo) at=1904.5n
-meas tran vin15 find par('v(vinp)-v(vinn)') at=1924n
-meas tran res15 find par('v(r1p)-v(r1n)') at=2004.5n
+meas tran vin15 find vin_diff at=1924n
+meas tran res15 find res_diff at=2004.5n
 meas tran hi15 find v(d1hi) at=2004.5n
 meas tran lo15 find v(d1lo) at=2004.5n
-meas tran vin16 find par('v(vinp)-v(vinn)') at=2024n
-meas tran res16 find par('v(r1p)-v(r1n)') at=2104.5n
+meas tran vin16 find vin_diff at=2024n
+meas tran res16 find res_diff at=2104.5n
 meas tran hi16 find v(d1hi) at=2104.5n
 meas tran lo16 find v(d1lo) at=2104.5n
-meas tran vin17 find par('v(vinp)-v(vinn)') at=2124n
-meas tran res17 find par('v(r1p)-v(r1n)') at=2204.5n
+meas tran vin17 find vin_diff at=2124n
+meas tran res17 find res_diff at=2204.5n
 meas tran hi17 find v(d1hi) at=2204.5n
 meas tran lo17 find v(d1lo) at=2204.5n
-meas tran vin18 find par('v(vinp)-v(vinn)') at=2224n
-meas tran res18 find par('v(r1p)-v(r1n)') at=2304.5n
+meas tran vin18 find vin_diff at=2224n
+meas tran res18 find res_diff at=2304.5n
 meas tran hi18 find v(d1hi) at=2304.5n
 meas tran lo18 find v(d1lo) at=2304.5n
-meas tran vin19 find par('v(vinp)-v(vinn)') at=2324n
-meas tran res19 find par('v(r1p)-v(r1n)') at=2404.5n
+meas tran vin19 find vin_diff at=2324n
+meas tran res19 find res_diff at=2404.5n
 meas tran hi19 find v(d1hi) at=2404.5n
 meas tran lo19 find v(d1lo) at=2404.5n
-meas tran vin20 find par('v(vinp)-v(vinn)') at=2424n
-meas tran res20 find par('v(r1p)-v(r1n)') at=2504.5n
+meas tran vin20 find vin_diff at=2424n
+meas tran res20 find res_diff at=2504.5n
 meas tran hi20 find v(d1hi) at=2504.5n
 meas tran lo20 find v(d1lo) at=2504.5n
-meas tran vin21 find par('v(vinp)-v(vinn)') at=2524n
-meas tran res21 find par('v(r1p)-v(r1n)') at=2604.5n
+meas tran vin21 find vin_diff at=2524n
+meas tran res21 find res_diff at=2604.5n
 meas tran hi21 find v(d1hi) at=2604.5n
 meas tran lo21 find v(d1lo) at=2604.5n
-meas tran vin22 find par('v(vinp)-v(vinn)') at=2624n
-meas tran res22 find par('v(r1p)-v(r1n)') at=2704.5n
+meas tran vin22 find vin_diff at=2624n
+meas tran res22 find res_diff at=2704.5n
 meas tran hi22 find v(d1hi) at=2704.5n
 meas tran lo22 find v(d1lo) at=2704.5n
-meas tran vin23 find par('v(vinp)-v(vinn)') at=2724n
-meas tran res23 find par('v(r1p)-v(r1n)') at=2804.5n
+meas tran vin23 find vin_diff at=2724n
+meas tran res23 find res_diff at=2804.5n
 meas tran hi23 find v(d1hi) at=2804.5n
 meas tran lo23 find v(d1lo) at=2804.5n
-meas tran vin24 find par('v(vinp)-v(vinn)') at=2824n
-meas tran res24 find par('v(r1p)-v(r1n)') at=2904.5n
+meas tran vin24 find vin_diff at=2824n
+meas tran res24 find res_diff at=2904.5n
 meas tran hi24 find v(d1hi) at=2904.5n
 meas tran lo24 find v(d1lo) at=2904.5n
-meas tran vin25 find par('v(vinp)-v(vinn)') at=2924n
-meas tran res25 find par('v(r1p)-v(r1n)') at=3004.5n
+meas tran vin25 find vin_diff at=2924n
+meas tran res25 find res_diff at=3004.5n
 meas tran hi25 find v(d1hi) at=3004.5n
 meas tran lo25 find v(d1lo) at=3004.5n
-meas tran vin26 find par('v(vinp)-v(vinn)') at=3024n
-meas tran res26 find par('v(r1p)-v(r1n)') at=3104.5n
+meas tran vin26 find vin_diff at=3024n
+meas tran res26 find res_diff at=3104.5n
 meas tran hi26 find v(d1hi) at=3104.5n
 meas tran lo26 find v(d1lo) at=3104.5n
-meas tran vin27 find par('v(vinp)-v(vinn)') at=3124n
-meas tran res27 find par('v(r1p)-v(r1n)') at=3204.5n
+meas tran vin27 find vin_diff at=3124n
+meas tran res27 find res_diff at=3204.5n
 meas tran hi27 find v(d1hi) at=3204.5n
 meas tran lo27 find v(d1lo) at=3204.5n
-meas tran vin28 find par('v(vinp)-v(vinn)') at=3224n
-meas tran res28 find par('v(r1p)-v(r1n)') at=3304.5n
+meas tran vin28 find vin_diff at=3224n
+meas tran res28 find res_diff at=3304.5n
 meas tran hi28 find v(d1hi) at=3304.5n
 meas tran lo28 find v(d1lo) at=3304.5n
-meas tran vin29 find par('v(vinp)-v(vinn)') at=3324n
-meas tran res29 find par('v(r1p)-v(r1n)') at=3404.5n
+meas tran vin29 find vin_diff at=3324n
+meas tran res29 find res_diff at=3404.5n
 meas tran hi29 find v(d1hi) at=3404.5n
 meas tran lo29 find v(d1lo) at=3404.5n
-meas tran vin30 find par('v(vinp)-v(vinn)') at=3424n
-meas tran res30 find par('v(r1p)-v(r1n)') at=3504.5n
+meas tran vin30 find vin_diff at=3424n
+meas tran res30 find res_diff at=3504.5n
 meas tran hi30 find v(d1hi) at=3504.5n
 meas tran lo30 find v(d1lo) at=3504.5n
-meas tran vin31 find par('v(vinp)-v(vinn)') at=3524n
-meas tran res31 find par('v(r1p)-v(r1n)') at=3604.5n
+meas tran vin31 find vin_diff at=3524n
+meas tran res31 find res_diff at=3604.5n
 meas tran hi31 find v(d1hi) at=3604.5n
 meas tran lo31 find v(d1lo) at=3604.5n
 .endc

@@ -61,8 +61,8 @@ Xw1n   s1n   0     cparasitic c=20f
 * are estimated as 40 fF per side.
 XCl1p  t2p   o1p   cap_cmim w=28.5u l=28.5u
 XCl1n  t2n   o1n   cap_cmim w=28.5u l=28.5u
-XRs2p  t2p   trk   vrefn 0 sg13_lv_nmos w=4u l=0.13u
-XRs2n  t2n   trk   vrefn 0 sg13_lv_nmos w=4u l=0.13u
+XRs2p  t2p   vddd  vrefn 0 sg13_lv_nmos w=4u l=0.13u
+XRs2n  t2n   vddd  vrefn 0 sg13_lv_nmos w=4u l=0.13u
 Xw2p   o1p   0     cparasitic c=40f
 Xw2n   o1n   0     cparasitic c=40f
 

@@ -12,9 +12,10 @@
 * Bias
 * --------------------------------------------------------------------------
 
-* 6 um fingers at L = 1 um: 1.7 uA/um, same as every tail finger
-XMB    bias bias vdd  vdd sg13_lv_pmos w=6u   l=1u
-XMBC   vc2  bias vdd  vdd sg13_lv_pmos w=3u   l=1u
+* 6 um fingers at L = 2 um: the tail works from 0.28 V (ss_cold) to 0.7 V
+* (ff_hot) across, and the long channel keeps its current ratio
+XMB    bias bias vdd  vdd sg13_lv_pmos w=12u  l=2u  ng=2
+XMBC   vc2  bias vdd  vdd sg13_lv_pmos w=6u   l=2u
 * 10 uA/um at L = 2 um puts vc2 one cascode Vgs above a 0.15-0.25 V drain
 XMVC   vc2  vc2  vss  vss sg13_lv_nmos w=0.5u l=2u
 
@@ -22,9 +23,10 @@ XMVC   vc2  vc2  vss  vss sg13_lv_nmos w=0.5u l=2u
 * First stage
 * --------------------------------------------------------------------------
 
-* 120 uA tail, 12 fingers of the bias diode
-XMT    tail bias vdd  vdd sg13_lv_pmos w=72u  l=1u   ng=12
-* 0.4 uA/um: weak inversion at 0.30 V input common mode, Vsg 0.47 V at ss_cold
+* 120 uA tail, 12 times the bias diode
+XMT    tail bias vdd  vdd sg13_lv_pmos w=144u l=2u   ng=24
+* 0.4 uA/um: weak inversion at the 0.30 V input common mode, Vsg 0.52 V
+* at ss_cold leaves 0.26 V across the tail
 XM1    o1a  inp  tail vdd sg13_lv_pmos w=150u l=0.3u ng=15
 XM2    o1b  inn  tail vdd sg13_lv_pmos w=150u l=0.3u ng=15
 * 5 uA/um at L = 1 um: low gm against the input pair for noise
@@ -44,9 +46,9 @@ XMLCb  o1b  vc2  lb   vss sg13_lv_nmos w=15u  l=0.3u ng=2
 XMXa   dx   o1a  vss  vss sg13_lv_nmos w=1.5u l=0.5u
 XMXb   dx   o1b  vss  vss sg13_lv_nmos w=1.5u l=0.5u
 XMKx   y    vc2  dx   vss sg13_lv_nmos w=5u   l=0.3u
-* L = 0.5 um mirror, 1:1
-XMPY   y    y    vdd  vdd sg13_lv_pmos w=4u   l=0.5u
-XMPW   w    y    vdd  vdd sg13_lv_pmos w=4u   l=0.5u
+* L = 1 um mirror, 1:1
+XMPY   y    y    vdd  vdd sg13_lv_pmos w=8u   l=1u
+XMPW   w    y    vdd  vdd sg13_lv_pmos w=8u   l=1u
 * w diode: one third of a load, cascoded like the loads
 XMNWC  w    vc2  lw   vss sg13_lv_nmos w=5u   l=0.3u
 XMNW   lw   w    vss  vss sg13_lv_nmos w=4u   l=1u
@@ -55,13 +57,13 @@ XMNW   lw   w    vss  vss sg13_lv_nmos w=4u   l=1u
 * Second stage
 * --------------------------------------------------------------------------
 
-* 6 uA/um at L = 0.5 um: gm 1.5 mS for the 2 pF load, Vgs sets o1 near 0.4 V
+* 5.5 uA/um at L = 0.5 um: gm 1.3 mS, and its Vgs puts o1 near 0.4 V
 XMDa   da   o1a  vss  vss sg13_lv_nmos w=20u  l=0.5u ng=20
 XMDb   db   o1b  vss  vss sg13_lv_nmos w=20u  l=0.5u ng=20
-* cascodes hold da/db near 0.2 V, so outputs reach 0.30 V
+* cascodes hold da/db at 0.15 to 0.24 V, so outputs reach 0.30 V
 XMKa   outp vc2  da   vss sg13_lv_nmos w=40u  l=0.3u ng=10
 XMKb   outn vc2  db   vss sg13_lv_nmos w=40u  l=0.3u ng=10
-* 1.2 uA/um at L = 0.7 um: saturated with 0.18 V across at ss_cold
+* 1.1 uA/um at L = 0.7 um: saturated with 0.18 V across at ss_cold
 XMPa   outp cmc  vdd  vdd sg13_lv_pmos w=100u l=0.7u ng=20
 XMPb   outn cmc  vdd  vdd sg13_lv_pmos w=100u l=0.7u ng=20
 
