@@ -61,4 +61,11 @@ module ctrl_cosim (
     .wdata    (data_bus[23:12])
   );
 
+  // Activity of the run, from which OpenSTA takes the controller's power.
+  // The file lands in the folder that ngspice runs in.
+  initial begin
+    $dumpfile("ctrl.vcd");
+    $dumpvars(0, ctrl);
+  end
+
 endmodule

@@ -1,0 +1,122 @@
+.. ==========================================================================
+.. datasheet.rst  millrace-adc datasheet
+.. ==========================================================================
+
+millrace-adc datasheet
+======================
+
+1 Description
+-------------
+
+millrace-adc is a 10-bit, 10 MS/s pipelined-SAR ADC for a microcontroller's
+analog input, on IHP SG13G2 with sg13_lv devices at 1.2 V. Two 1.5-bit stages
+with a gain of two lead an 8-bit SAR. At every release of reset the converter
+measures the weight of stage 2 and then that of stage 1 with its own back end,
+and digital correction applies the measured weights, so the capacitors are
+sized for kT/C noise rather than matching. Every figure below names its view
+(schematic, transistors with the controller co-simulated, or RTL) and the
+bench and corner that produced it. Figures are from single runs of
+``signoff sim`` on the committed sources unless the row says otherwise.
+
+2 Pins
+------
+
+The top level ``cells/millrace_adc.sp`` has the pins below; the controller
+``rtl/millrace_ctrl.sv`` connects to the pins in the second group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vinp, vinn
+     - in
+     - input, 0.3 to 0.9 V per side around vcm, 1.2 Vpp differential full scale
+   * - vrefp, vrefn, vcm
+     - in
+     - 0.90 V, 0.30 V and 0.60 V, decoupled on die by 10 pF of MIM each
+   * - ibias
+     - in
+     - 10 uA into the pin
+   * - clk
+     - in
+     - 100 MHz, 50 % duty
+   * - vdda, vddd, vss
+     - supply
+     - 1.08 to 1.32 V analog and logic supplies, ground
+   * - seq1, seq2, seq3, sar_en
+     - in
+     - sequence from the controller
+   * - force1, f1hi, f1lo, force2, f2hi, f2lo
+     - in
+     - forced sub-DAC codes for calibration
+   * - mux0 to mux4
+     - in
+     - cal mux select: input, +75 mV, -75 mV, +150 mV, -150 mV
+   * - q9 to q0
+     - in
+     - SAR DAC bits, then the half- and quarter-LSB units
+   * - d1hi, d1lo, d2hi, d2lo
+     - out
+     - decisions captured 2 ns after each sub-ADC strobe
+   * - cmp
+     - out
+     - SAR comparator decision
+
+The controller's own outputs are ``dout[9:0]``, ``dvalid``, ``cal_done`` and
+``wdata[11:0]``, which shows w1_hi, w1_lo, w2_hi or w2_lo in quarter LSB for
+``wsel`` = 0, 1, 2 or 3.
+
+3 Operation
+-----------
+
+3.1 Conversion
+~~~~~~~~~~~~~~
+
+A conversion takes 10 clock cycles. Stage 1 tracks for two cycles and
+amplifies for eight, stage 2 amplifies for two and tracks stage 1 for eight,
+and the SAR tracks stage 2 for two cycles and then makes eight decisions at
+the falling clock edges. A sample's code appears on ``dout`` with a one-cycle
+``dvalid`` pulse at the second cycle of the second frame after the sample.
+The output code is
+
+    dout = clip(round(512 + (SAR - 128) + w2(D2) + w1(D1)), 0, 1023)
+
+with w(+1) = w_hi, w(-1) = -w_lo and w(0) = 0, each weight held in quarter
+LSB.
+
+3.2 Calibration
+~~~~~~~~~~~~~~~
+
+Calibration starts at the first frame boundary 64 cycles after the release of
+``rst_n`` and takes nine frames of 14 cycles. The cal mux puts a ladder level
+on the stage-1 input, the stage under measurement is forced to adjacent codes
+through the same latch and gate as a live decision, and the SAR adds a half-
+and a quarter-LSB decision. Stage 2 is measured at +-75 mV with stage 1 held
+at code 0, then stage 1 at +-150 mV with stage 2 live and corrected.
+``cal_done`` rises 2375 ns after the start of a run whose reset is released
+at 300 ns.
+
+4 Performance
+-------------
+
+PERFORMANCE_TABLE
+
+5 Blocks
+--------
+
+The figures of each block come from its own bench at tt, ss_cold and ff_hot.
+
+BLOCK_TABLE
+
+6 Run times
+-----------
+
+RUNTIME_TABLE
+
+7 Open items
+------------
+
+Every item that is not met or not built is listed in ``signoff/pending``,
+which CI prints.
