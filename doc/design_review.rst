@@ -58,13 +58,13 @@ and "not yet run" means that the part it guards is not built.
        top plates reset to vrefn where an NMOS has full drive, comparators
        with a second input pair, L of 0.3 um or more where headroom is short.
      - ``switch`` bench (Ron over 0.3 to 0.9 V) and ``comparator`` bench
-       (decision time at 0.6 V common mode), both at ss_cold (STATUS_R4).
+       (decision time at 0.6 V common mode), both at ss_cold (Ron at most 90.7 ohm and flat within plus and minus 8.4 % at ss_cold; a 1 mV decision in 1.37 ns at ss_cold).
    * - R5
      - A CMFB refreshed once per conversion from uncharged capacitors needs
        about 1.2 us to settle.
      - may fail start-up rows
      - Phases run during reset and the CMFB is sized to settle in 500 ns.
-     - ``startup`` bench at every corner (STATUS_R5); the converter bench
+     - ``startup`` bench at every corner (cm1_settle_ns 279 and cm2_settle_ns at most 419 at every corner); the converter bench
        starts from a supply ramp.
    * - R6
      - Zero-delay Verilog models of the delay cells remove every
@@ -73,7 +73,7 @@ and "not yet run" means that the part it guards is not built.
      - The controller gives the sequence only; the gap generator runs at
        transistor level from ``cells/phase_gen.sp``, which holds the cells of
        ``rtl/phase_gap.sv``.
-     - ``phases`` bench prints the smallest gap (STATUS_R6); the tcltest
+     - ``phases`` bench prints the smallest gap (388 ps at ff_hot, 442 ps at tt, 542.5 ps at ss_cold; the converter bench prints min_gap_ps too); the tcltest
        ``phase_cells`` compares the cells and nets of both views.
    * - R7
      - The first SAR decision has 3.7 ns against a 4 ns settling budget.
@@ -87,14 +87,14 @@ and "not yet run" means that the part it guards is not built.
      - minor
      - Every sub-DAC switches 2 ns after its strobe through one latch and
        gate, for forced and live codes alike.
-     - ``phases`` bench prints the DAC delay (STATUS_R8). Stage-2 run
+     - ``phases`` bench prints the DAC delay (1.66 ns at ff_hot to 2.81 ns at ss_cold). Stage-2 run
        comparing live and forced residues: not yet run.
    * - R9
      - A stage-1 residue error at the full 2 mV allows about 52 dB of
        SNDR.
      - costs margin
      - The residue is designed to 0.5 mV.
-     - ``residue`` bench (STATUS_R9). Model SNDR: not yet run.
+     - ``residue`` bench (0.31 mV at ff_hot, 1.53 mV at ss_cold, so the 0.5 mV design target is missed at ss_cold while the 2 mV row is met). Model SNDR: not yet run.
    * - R10
      - The converter bench may not fit its time.
      - costs CI margin
@@ -108,7 +108,7 @@ and "not yet run" means that the part it guards is not built.
      - The gate discharge path is cascoded, so no device sees more than
        vdd across a terminal pair.
      - ``switch`` bench at ff_hot with the input at 0 V and at vdd
-       (STATUS_R11).
+       (still open: 1.56 V across an oxide and 1.58 V drain to source at ff_hot, and 2.42 V from the boosted gate's junction to the substrate, which only an isolated p-well would remove).
    * - R12
      - A sub-ADC comparator that resolves after the sub-DAC has switched
        changes its output, and a register reading it later adds a weight
@@ -117,4 +117,4 @@ and "not yet run" means that the part it guards is not built.
      - Each decision is captured once, in a latch of the gap generator that
        closes when the sub-DAC is enabled; the sub-DAC and the controller
        both read that latch.
-     - ``phases`` bench with a late decision (STATUS_R12).
+     - ``phases`` bench with a late decision (a comparator output that changes 5 ns after the strobe leaves the latched code unchanged at every corner; a change just after the latch closes (2.3 ns) was not simulated).

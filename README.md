@@ -25,7 +25,35 @@ for kT/C noise rather than matching.
 
 ## Results
 
-RESULTS_TABLE
+The table holds the specification's rows and the figure that each bench
+printed, with its view. The transistor view is the whole circuit in ngspice
+with the controller co-simulated in Icarus; the schematic view is a block
+bench on the SPICE netlist with estimated wire loads. Each figure is the
+worst over the corners named, from one run of `signoff sim` of that bench
+at each corner on the committed sources.
+
+| row | limit | figure | view | bench, corners | status |
+|---|---|---|---|---|---|
+| DC linearity at tt | 2 LSB | CONV_TT LSB | transistors | converter, tt | not met |
+| DC linearity | 3 LSB | CONV_ALL LSB | transistors | converter, all three | not met |
+| power at tt | 4 mW | CONV_PWR mW | transistors, controller from OpenSTA | converter, tt | CONV_PWR_STATUS |
+| input-referred noise | 150 uV rms | 143.8 uV rms | schematic, estimate | noise, all three (worst ff_hot) | met |
+| stage-1 residue deviation | 2 mV | 1.53 mV | schematic | residue, all three (worst ss_cold) | met |
+| threshold error, high | +-75 mV | -25.5 to +15.5 mV | schematic, 30 samples | thresholds, tt | met |
+| threshold error, low | +-75 mV | -5.6 to +21.4 mV | schematic, 30 samples | thresholds, tt | met |
+| OTA1 phase margin in hold | 60 deg | 66.6 deg | schematic | stability, all three (worst ff_hot) | met |
+| OTA2 phase margin in hold | 60 deg | 69.9 deg | schematic | stability, all three (worst ff_hot) | met |
+| CM loop phase margin, stage 1 / 2 | 45 deg | 108.5 / 108.7 deg | schematic | stability, all three | met |
+| CM start-up, stage 1 / 2 | 500 ns | 279 / 419 ns | schematic | startup, all three | met |
+| weights, model against transistors | 2 LSB | | | | the model is not built |
+| model SNDR, INL, DNL, missing codes | | | | | the model is not built |
+| logic bench, reset test, flow and slack | | | | | not built |
+
+The stretch rows are missed: noise is 143.8 uV rms against 110 uV, and the
+model's SNDR is not built. The converter's own figures at each corner, its
+weights and its run times are in the datasheet (doc/datasheet.rst), and
+everything not met or not built stands in `signoff/pending`.
+
 
 ## Running it
 
