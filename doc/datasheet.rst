@@ -101,7 +101,68 @@ at 300 ns.
 4 Performance
 -------------
 
-PERFORMANCE_TABLE
+The table gives the whole converter's figures from the ``converter`` bench
+(transistors, controller co-simulated in Icarus) at each corner. The
+linearity figure is the largest distance of the twelve DC levels' codes from
+their fitted line after calibration. Power is that of every bench source over
+eleven whole conversions plus the controller's power from OpenSTA with the
+run's own activity.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - DC linearity (LSB)
+     - 2 at tt, 3 at every corner
+     - 4.30
+     - P_DC_SS
+     - 2.10
+   * - Power (mW)
+     - 4 at tt
+     - 2.35
+     - P_PW_SS
+     - 2.79
+   * - of which the controller, OpenSTA (mW)
+     -
+     - 0.97
+     - P_PC_SS
+     - 1.17
+   * - Weight w1_hi / w1_lo (LSB)
+     -
+     - 261.50 / 261.75
+     - P_W1_SS
+     - 264.75 / 264.75
+   * - Weight w2_hi / w2_lo (LSB)
+     -
+     - 133.00 / 138.00
+     - P_W2_SS
+     - 134.75 / 137.50
+   * - Code span, 255 plus the four weights
+     - 1030 (design review)
+     - 1049.25
+     - P_SP_SS
+     - 1056.75
+   * - Gain error from the line fit (%)
+     -
+     - +3.8
+     - P_GE_SS
+     - +5.0
+   * - Smallest non-overlap gap in a normal frame (ps)
+     - 300
+     - 437.8
+     - P_GP_SS
+     - 383.4
+
+Both linearity rows are missed, and ``signoff/pending`` carries them with
+these figures. The stage-1 residue lies within 0.32 mV of its segment lines
+at tt, 1.53 mV at ss_cold and 0.31 mV at ff_hot (``residue``), and the SAR
+alone lies within 0.37 LSB of its line at tt (``sar``), so the cause is
+sought in stage 2 (doc/notes/converter-linearity.rst).
+
 
 5 Blocks
 --------
@@ -228,7 +289,43 @@ of the boosted gate to the substrate reaches 2.42 V. These stay open items.
 6 Run times
 -----------
 
-RUNTIME_TABLE
+The converter bench is the longest run. Its times below are wall-clock
+times of one ngspice thread with KLU while four to six other runs shared the
+machine's eight cores, so they are upper bounds for CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - First 0.5 us of the converter bench
+     - 295 s
+     - 330 s
+     - not timed
+   * - Whole converter bench, 3.6 us
+     - 77 min
+     - R_SS
+     - 77 min
+   * - Residue bench, 3.6 us of stages 1 and 2
+     - 22.5 min
+     - about 25 min
+     - about 25 min
+   * - Threshold bench, one mismatch sample
+     - 47 s of CPU
+     - not run
+     - not run
+   * - Phase bench
+     - about 3 min
+     - about 3 min
+     - about 3 min
+
+The converter bench sets minutes = 110 from these times. CI aims at 30
+minutes, which this bench alone exceeds, so the aim is missed and the
+bench's time is the first thing to cut (a shorter reset before calibration,
+fewer co-simulated edges) once its linearity is met.
+
 
 7 Open items
 ------------

@@ -27,7 +27,7 @@ and "not yet run" means that the part it guards is not built.
      - blocks missing-code row
      - Stage 2 has Cs2 = 1.03 Cf2 (gain 2.03). The SAR's top-plate
        parasitic shrinks its LSB, which adds to the span.
-     - Converter bench prints ``code_span`` (STATUS_R1). Model code-density
+     - Converter bench prints ``code_span`` (1049.25 at tt, 1056.75 at ff_hot, SPAN_SS at ss_cold). Model code-density
        run: not yet run.
    * - R2
      - Weights taken from whole SAR codes are off by up to 1 LSB, which
@@ -37,7 +37,7 @@ and "not yet run" means that the part it guards is not built.
        from series MIM units; weights are kept in quarter LSB and only the
        output is rounded.
      - Converter bench prints the four weights with their fractions
-       (STATUS_R2); the controller testbench checks the correction
+       (at tt: w1_hi 261.50, w1_lo 261.75, w2_hi 133.00, w2_lo 138.00 LSB); the controller testbench checks the correction
        arithmetic with known weights. Model SNDR: not yet run.
    * - R3
      - With 375 ohm ladder units a calibration tap charges 2.65 pF with a
@@ -80,7 +80,7 @@ and "not yet run" means that the part it guards is not built.
      - minor
      - Each SAR bit settles in 2 ns; the first decision keeps 3.5 ns after
        the gaps.
-     - Converter bench at ss_cold (STATUS_R7).
+     - Converter bench at ss_cold (the SAR runs there with its real drivers and gap cells; the settling of its first bit is not printed as a figure yet).
    * - R8
      - Forced codes switch the sub-DAC earlier than live codes, so the
        stage-2 weight is about 0.13 LSB off.
@@ -100,7 +100,7 @@ and "not yet run" means that the part it guards is not built.
      - costs CI margin
      - KLU for transients, one thread, a timed 0.5 us slice, minutes set
        from that timing.
-     - Run times in the datasheet (STATUS_R10).
+     - Run times in the datasheet (0.5 us slice 295 s at tt and 330 s at ss_cold; the whole bench about 77 min at tt and ff_hot and RUN_SS at ss_cold, so CI misses its 30-minute aim).
    * - R11
      - A rail input puts the boosted gate near 2.5 V and the discharge
        device near 1.6 V.

@@ -34,9 +34,9 @@ at each corner on the committed sources.
 
 | row | limit | figure | view | bench, corners | status |
 |---|---|---|---|---|---|
-| DC linearity at tt | 2 LSB | CONV_TT LSB | transistors | converter, tt | not met |
+| DC linearity at tt | 2 LSB | 4.30 LSB | transistors | converter, tt | not met |
 | DC linearity | 3 LSB | CONV_ALL LSB | transistors | converter, all three | not met |
-| power at tt | 4 mW | CONV_PWR mW | transistors, controller from OpenSTA | converter, tt | CONV_PWR_STATUS |
+| power at tt | 4 mW | 2.35 mW | transistors, controller from OpenSTA | converter, tt | met |
 | input-referred noise | 150 uV rms | 143.8 uV rms | schematic, estimate | noise, all three (worst ff_hot) | met |
 | stage-1 residue deviation | 2 mV | 1.53 mV | schematic | residue, all three (worst ss_cold) | met |
 | threshold error, high | +-75 mV | -25.5 to +15.5 mV | schematic, 30 samples | thresholds, tt | met |
