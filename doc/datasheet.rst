@@ -119,46 +119,49 @@ run's own activity.
    * - DC linearity (LSB)
      - 2 at tt, 3 at every corner
      - 4.30
-     - P_DC_SS
+     - 8.93
      - 2.10
    * - Power (mW)
      - 4 at tt
      - 2.35
-     - P_PW_SS
+     - 1.94
      - 2.79
    * - of which the controller, OpenSTA (mW)
      -
      - 0.97
-     - P_PC_SS
+     - 0.79
      - 1.17
    * - Weight w1_hi / w1_lo (LSB)
      -
      - 261.50 / 261.75
-     - P_W1_SS
+     - 253.00 / 254.75
      - 264.75 / 264.75
    * - Weight w2_hi / w2_lo (LSB)
      -
      - 133.00 / 138.00
-     - P_W2_SS
+     - 127.00 / 139.75
      - 134.75 / 137.50
    * - Code span, 255 plus the four weights
      - 1030 (design review)
      - 1049.25
-     - P_SP_SS
+     - 1029.50
      - 1056.75
    * - Gain error from the line fit (%)
      -
      - +3.8
-     - P_GE_SS
+     - +0.6
      - +5.0
    * - Smallest non-overlap gap in a normal frame (ps)
      - 300
      - 437.8
-     - P_GP_SS
+     - 537.9
      - 383.4
 
 Both linearity rows are missed, and ``signoff/pending`` carries them with
-these figures. The stage-1 residue lies within 0.32 mV of its segment lines
+these figures. The code span at ss_cold is 0.5 below the 1030 that the design
+review set, and the gain error (+0.6 to +5.0 %) exceeds the plan's 0 to +2 %
+at tt and ff_hot, because the SAR's top-plate parasitics shrink its LSB by
+about 4.5 % (``sar``, tt). The stage-1 residue lies within 0.32 mV of its segment lines
 at tt, 1.53 mV at ss_cold and 0.31 mV at ff_hot (``residue``), and the SAR
 alone lies within 0.37 LSB of its line at tt (``sar``), so the cause is
 sought in stage 2 (doc/notes/converter-linearity.rst).
@@ -305,8 +308,8 @@ machine's eight cores, so they are upper bounds for CI.
      - 330 s
      - not timed
    * - Whole converter bench, 3.6 us
-     - 77 min
-     - R_SS
+     - 78 min
+     - 81 min
      - 77 min
    * - Residue bench, 3.6 us of stages 1 and 2
      - 22.5 min

@@ -7,7 +7,7 @@ Converter misses its DC linearity rows
 
 The first whole-converter runs calibrate and convert, but the twelve DC
 levels lie up to 4.30 LSB from their line at tt against 2 LSB, and up to
-CONV_ALL LSB at the worst corner against 3 LSB. The errors scatter from level
+8.93 LSB at the worst corner against 3 LSB. The errors scatter from level
 to level rather than shifting whole segments, so a wrong weight is not their
 only cause.
 
@@ -15,7 +15,7 @@ Three runs narrow the cause. The stage-1 residue lies within 0.32 mV of its
 segment lines at tt and 1.53 mV at ss_cold (``residue``). The SAR alone,
 driven from a 50 ohm source, lies within 0.37 LSB of its line at tt
 (``sar``). The stage-2 weights measured at the two ends differ, by 5.0 LSB at
-tt and WGAP_SS LSB at ss_cold (w2_hi against w2_lo), while the two stage-1 weights
+tt and 12.75 LSB at ss_cold (w2_hi against w2_lo), while the two stage-1 weights
 agree within 0.25 LSB. Stage 2 therefore
 does not give the same step for +1 and -1 within its 20 ns hold. Slewing of
 its class-A second stage in the first nanoseconds of hold, with the sub-DAC

@@ -35,7 +35,7 @@ at each corner on the committed sources.
 | row | limit | figure | view | bench, corners | status |
 |---|---|---|---|---|---|
 | DC linearity at tt | 2 LSB | 4.30 LSB | transistors | converter, tt | not met |
-| DC linearity | 3 LSB | CONV_ALL LSB | transistors | converter, all three | not met |
+| DC linearity | 3 LSB | 8.93 LSB (ss_cold) | transistors | converter, all three | not met |
 | power at tt | 4 mW | 2.35 mW | transistors, controller from OpenSTA | converter, tt | met |
 | input-referred noise | 150 uV rms | 143.8 uV rms | schematic, estimate | noise, all three (worst ff_hot) | met |
 | stage-1 residue deviation | 2 mV | 1.53 mV | schematic | residue, all three (worst ss_cold) | met |
