@@ -8,9 +8,6 @@ millrace-adc converter: power-up, calibration and 12 DC levels
 .include ../cells/mdac2.sp
 .include ../cells/sar.sp
 
-.param trelease = 300n
-.param tsettle  = 100n
-
 * --------------------------------------------------------------------------
 * Supplies, references, bias
 * --------------------------------------------------------------------------
@@ -32,7 +29,8 @@ ibias 0 ibias pwl(0 0 100n 10u)
 
 vclk  clksrc 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
 rclk  clksrc clk 50
-vrst  rstsrc 0 pwl(0 0 {trelease} 0 {trelease+100p} {vddd})
+* reset released at 300 ns; the input levels and measure times below follow it
+vrst  rstsrc 0 pwl(0 0 300n 0 300.1n {vddd})
 rrst  rstsrc rst_n 50
 
 * --------------------------------------------------------------------------

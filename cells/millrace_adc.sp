@@ -20,9 +20,9 @@
 
 * 10 pF of MIM on each reference: with the 10 ohm of the package the node
 * recovers from a sub-DAC step in well under a nanosecond.
-xdcp vrefp vss cap_cmim w=80u l=80u m=1
-xdcn vrefn vss cap_cmim w=80u l=80u m=1
-xdcm vcm   vss cap_cmim w=80u l=80u m=1
+xdcp vrefp vss cap_cmim w=80u l=80u
+xdcn vrefn vss cap_cmim w=80u l=80u
+xdcm vcm   vss cap_cmim w=80u l=80u
 
 xlad vrefp vrefn t75p t37p t37n t75n vss ladder
 xbias ibias obias1 obias2 cmref1 cmref2 vdda vss bias
