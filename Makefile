@@ -8,9 +8,11 @@ RTL_BUILD := $(BUILD)/rtl
 LIBERTY   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl synth test check demo signoff clean
+.PHONY: all rtl synth test check demo converter mismatch signoff clean
 
 all: rtl synth
 
@@ -45,12 +47,23 @@ test: rtl
 	vvp -n $(RTL_BUILD)/ctrl_tb.vvp
 
 signoff: rtl
-	signoff run signoff/millrace.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
 demo: rtl
 	signoff sim signoff/millrace.toml converter --corner tt --out $(BUILD)/demo
+
+# --------------------------------------------------------------------------
+# Runs outside CI
+# --------------------------------------------------------------------------
+
+converter: rtl
+	signoff sim signoff/millrace.toml converter --corner tt --out $(BUILD)/converter
+
+# three fixed mismatch seeds of the whole converter at tt
+mismatch: rtl
+	signoff sim signoff/millrace.toml converter --corner tt --samples 3 --out $(BUILD)/mismatch
 
 clean:
 	rm -rf $(BUILD)

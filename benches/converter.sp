@@ -29,8 +29,9 @@ ibias 0 ibias pwl(0 0 100n 10u)
 
 vclk  clksrc 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
 rclk  clksrc clk 50
-* reset released at 300 ns; the input levels and measure times below follow it
-vrst  rstsrc 0 pwl(0 0 300n 0 300.1n {vddd})
+* reset released at 100 ns, as the supplies settle; the input levels and
+* measure times below follow it
+vrst  rstsrc 0 pwl(0 0 100n 0 100.1n {vddd})
 rrst  rstsrc rst_n 50
 
 * --------------------------------------------------------------------------
@@ -40,29 +41,29 @@ rrst  rstsrc rst_n 50
 * Twelve levels from -0.55 V to +0.55 V, each changed in the middle of the
 * hold that follows its sample; the first is the first sample after calibration.
 vinp inpsrc 0 pwl(0 {vcm-0.275}
-+ 2315n {vcm-0.275} 2317n {vcm-0.225}
-+ 2435n {vcm-0.225} 2437n {vcm-0.175}
-+ 2535n {vcm-0.175} 2537n {vcm-0.125}
-+ 2635n {vcm-0.125} 2637n {vcm-0.075}
-+ 2735n {vcm-0.075} 2737n {vcm-0.025}
-+ 2835n {vcm-0.025} 2837n {vcm+0.025}
-+ 2935n {vcm+0.025} 2937n {vcm+0.075}
-+ 3035n {vcm+0.075} 3037n {vcm+0.125}
-+ 3135n {vcm+0.125} 3137n {vcm+0.175}
-+ 3235n {vcm+0.175} 3237n {vcm+0.225}
-+ 3335n {vcm+0.225} 3337n {vcm+0.275})
++ 2115n {vcm-0.275} 2117n {vcm-0.225}
++ 2235n {vcm-0.225} 2237n {vcm-0.175}
++ 2335n {vcm-0.175} 2337n {vcm-0.125}
++ 2435n {vcm-0.125} 2437n {vcm-0.075}
++ 2535n {vcm-0.075} 2537n {vcm-0.025}
++ 2635n {vcm-0.025} 2637n {vcm+0.025}
++ 2735n {vcm+0.025} 2737n {vcm+0.075}
++ 2835n {vcm+0.075} 2837n {vcm+0.125}
++ 2935n {vcm+0.125} 2937n {vcm+0.175}
++ 3035n {vcm+0.175} 3037n {vcm+0.225}
++ 3135n {vcm+0.225} 3137n {vcm+0.275})
 vinn innsrc 0 pwl(0 {vcm+0.275}
-+ 2315n {vcm+0.275} 2317n {vcm+0.225}
-+ 2435n {vcm+0.225} 2437n {vcm+0.175}
-+ 2535n {vcm+0.175} 2537n {vcm+0.125}
-+ 2635n {vcm+0.125} 2637n {vcm+0.075}
-+ 2735n {vcm+0.075} 2737n {vcm+0.025}
-+ 2835n {vcm+0.025} 2837n {vcm-0.025}
-+ 2935n {vcm-0.025} 2937n {vcm-0.075}
-+ 3035n {vcm-0.075} 3037n {vcm-0.125}
-+ 3135n {vcm-0.125} 3137n {vcm-0.175}
-+ 3235n {vcm-0.175} 3237n {vcm-0.225}
-+ 3335n {vcm-0.225} 3337n {vcm-0.275})
++ 2115n {vcm+0.275} 2117n {vcm+0.225}
++ 2235n {vcm+0.225} 2237n {vcm+0.175}
++ 2335n {vcm+0.175} 2337n {vcm+0.125}
++ 2435n {vcm+0.125} 2437n {vcm+0.075}
++ 2535n {vcm+0.075} 2537n {vcm+0.025}
++ 2635n {vcm+0.025} 2637n {vcm-0.025}
++ 2735n {vcm-0.025} 2737n {vcm-0.075}
++ 2835n {vcm-0.075} 2837n {vcm-0.125}
++ 2935n {vcm-0.125} 2937n {vcm-0.175}
++ 3035n {vcm-0.175} 3037n {vcm-0.225}
++ 3135n {vcm-0.225} 3137n {vcm-0.275})
 rinp  inpsrc vinp 100
 rinn  innsrc vinn 100
 
@@ -111,75 +112,113 @@ bwdata wdata 0 v=(v(wd0)+2*v(wd1)+4*v(wd2)+8*v(wd3)+16*v(wd4)+32*v(wd5)+64*v(wd6
 + +128*v(wd7)+256*v(wd8)+512*v(wd9)+1024*v(wd10)+2048*v(wd11))/{vddd}
 
 .csparam vh={vddd/2}
+.csparam vb={vdd}
 
 .control
 option klu
+* the bridges would cut trtol to 1 for the whole circuit
+option xtrtol=7
 save vinp vinn code wdata caldone dvalid vdda vddd refp refn refcm ibias
 + xadc.s1_rst xadc.s1_trk xadc.s1_hold xadc.s1_dac xadc.s2_rst xadc.s2_trk
-+ xadc.s2_hold xadc.s2_dac xadc.sar_trk xadc.x1p xadc.x1n xadc.r1p xadc.r1n xadc.r2p xadc.r2n
++ xadc.s2_hold xadc.s2_dac xadc.sar_trk xadc.sar_clk xadc.x1p xadc.x1n xadc.r1p xadc.r1n xadc.r2p xadc.r2n
++ xadc.xst1.rst xadc.xst2.rst xadc.xst1.xfbp.gate xadc.xst2.xfbp.gate xadc.xst1.xsap.gate
++ xadc.xst2.xsap.gate xadc.xsar.xdac.xsp.gate
 + i(vdda) i(vddd) i(vrefp) i(vrefn) i(vvcm)
 * A stop time on a clock edge hung ngspice with d_cosim, so it is 0.3 ns off
-tran 1n 3600.3n
+tran 1n 3400.3n
+rusage all
 let vin_diff = v(vinp)-v(vinn)
 
 * input at each sampling edge, code at each dvalid
-meas tran vin1 find vin_diff at=2264n
-meas tran vin2 find vin_diff at=2384n
-meas tran vin3 find vin_diff at=2484n
-meas tran vin4 find vin_diff at=2584n
-meas tran vin5 find vin_diff at=2684n
-meas tran vin6 find vin_diff at=2784n
-meas tran vin7 find vin_diff at=2884n
-meas tran vin8 find vin_diff at=2984n
-meas tran vin9 find vin_diff at=3084n
-meas tran vin10 find vin_diff at=3184n
-meas tran vin11 find vin_diff at=3284n
-meas tran vin12 find vin_diff at=3384n
-meas tran code1 find v(code) at=2480n
-meas tran code2 find v(code) at=2580n
-meas tran code3 find v(code) at=2680n
-meas tran code4 find v(code) at=2780n
-meas tran code5 find v(code) at=2880n
-meas tran code6 find v(code) at=2980n
-meas tran code7 find v(code) at=3080n
-meas tran code8 find v(code) at=3180n
-meas tran code9 find v(code) at=3280n
-meas tran code10 find v(code) at=3380n
-meas tran code11 find v(code) at=3480n
-meas tran code12 find v(code) at=3580n
+meas tran vin1 find vin_diff at=2064n
+meas tran vin2 find vin_diff at=2184n
+meas tran vin3 find vin_diff at=2284n
+meas tran vin4 find vin_diff at=2384n
+meas tran vin5 find vin_diff at=2484n
+meas tran vin6 find vin_diff at=2584n
+meas tran vin7 find vin_diff at=2684n
+meas tran vin8 find vin_diff at=2784n
+meas tran vin9 find vin_diff at=2884n
+meas tran vin10 find vin_diff at=2984n
+meas tran vin11 find vin_diff at=3084n
+meas tran vin12 find vin_diff at=3184n
+meas tran code1 find v(code) at=2280n
+meas tran code2 find v(code) at=2380n
+meas tran code3 find v(code) at=2480n
+meas tran code4 find v(code) at=2580n
+meas tran code5 find v(code) at=2680n
+meas tran code6 find v(code) at=2780n
+meas tran code7 find v(code) at=2880n
+meas tran code8 find v(code) at=2980n
+meas tran code9 find v(code) at=3080n
+meas tran code10 find v(code) at=3180n
+meas tran code11 find v(code) at=3280n
+meas tran code12 find v(code) at=3380n
 
-* weights, with wsel stepping 3, 2, 1, 0 every 10 ns from 3400 ns
-meas tran w2_lo find v(wdata) at=3405n
-meas tran w2_hi find v(wdata) at=3415n
-meas tran w1_lo find v(wdata) at=3425n
-meas tran w1_hi find v(wdata) at=3435n
+* weights, with wsel stepping 3, 2, 1, 0 every 10 ns from 3200 ns
+meas tran w2_lo find v(wdata) at=3205n
+meas tran w2_hi find v(wdata) at=3215n
+meas tran w1_lo find v(wdata) at=3225n
+meas tran w1_hi find v(wdata) at=3235n
 meas tran t_cal_done when v(caldone)=$&vh rise=1
 
-* non-overlap gaps in one normal frame: edge 0 at 2965 ns, edge 2 at 2985 ns
-meas tran gap1 trig v(xadc.s2_rst) val=$&vh fall=1 td=2960n targ v(xadc.s2_trk) val=$&vh fall=1 td=2960n
-meas tran gap2 trig v(xadc.s2_trk) val=$&vh fall=1 td=2960n targ v(xadc.s1_hold) val=$&vh fall=1 td=2960n
-meas tran gap3 trig v(xadc.s1_hold) val=$&vh fall=1 td=2960n targ v(xadc.s1_trk) val=$&vh rise=1 td=2960n
-meas tran gap4 trig v(xadc.s1_dac) val=$&vh fall=1 td=2960n targ v(xadc.s1_trk) val=$&vh rise=1 td=2960n
-meas tran gap5 trig v(xadc.s2_trk) val=$&vh fall=1 td=2960n targ v(xadc.s2_hold) val=$&vh rise=1 td=2960n
-meas tran gap6 trig v(xadc.s1_rst) val=$&vh fall=1 td=2980n targ v(xadc.s1_trk) val=$&vh fall=1 td=2980n
-meas tran gap7 trig v(xadc.s1_trk) val=$&vh fall=1 td=2980n targ v(xadc.s1_hold) val=$&vh rise=1 td=2980n
-meas tran gap8 trig v(xadc.sar_trk) val=$&vh fall=1 td=2980n targ v(xadc.s2_hold) val=$&vh fall=1 td=2980n
-meas tran gap9 trig v(xadc.s2_hold) val=$&vh fall=1 td=2980n targ v(xadc.s2_trk) val=$&vh rise=1 td=2980n
-meas tran gap10 trig v(xadc.s2_dac) val=$&vh fall=1 td=2980n targ v(xadc.s2_trk) val=$&vh rise=1 td=2980n
+* first and last dvalid, against which the code times above are checked
+meas tran t_dvalid1 when v(dvalid)=$&vh rise=1
+meas tran t_dvalid12 when v(dvalid)=$&vh rise=12
+
+* non-overlap gaps in one normal frame: edge 0 at 2765 ns, edge 2 at 2785 ns
+meas tran gap1 trig v(xadc.s2_rst) val=$&vh fall=1 td=2760n targ v(xadc.s2_trk) val=$&vh fall=1 td=2760n
+meas tran gap2 trig v(xadc.s2_trk) val=$&vh fall=1 td=2760n targ v(xadc.s1_hold) val=$&vh fall=1 td=2760n
+meas tran gap3 trig v(xadc.s1_hold) val=$&vh fall=1 td=2760n targ v(xadc.s1_trk) val=$&vh rise=1 td=2760n
+meas tran gap4 trig v(xadc.s1_dac) val=$&vh fall=1 td=2760n targ v(xadc.s1_trk) val=$&vh rise=1 td=2760n
+meas tran gap5 trig v(xadc.s2_trk) val=$&vh fall=1 td=2760n targ v(xadc.s2_hold) val=$&vh rise=1 td=2760n
+meas tran gap6 trig v(xadc.s1_rst) val=$&vh fall=1 td=2780n targ v(xadc.s1_trk) val=$&vh fall=1 td=2780n
+meas tran gap7 trig v(xadc.s1_trk) val=$&vh fall=1 td=2780n targ v(xadc.s1_hold) val=$&vh rise=1 td=2780n
+meas tran gap8 trig v(xadc.sar_trk) val=$&vh fall=1 td=2780n targ v(xadc.s2_hold) val=$&vh fall=1 td=2780n
+meas tran gap9 trig v(xadc.s2_hold) val=$&vh fall=1 td=2780n targ v(xadc.s2_trk) val=$&vh rise=1 td=2780n
+meas tran gap10 trig v(xadc.s2_dac) val=$&vh fall=1 td=2780n targ v(xadc.s2_trk) val=$&vh rise=1 td=2780n
+
+* The same edges at the switches' own gates. Each stage's sample is taken
+* when its top-plate reset opens (the SAR's when its input switch opens),
+* read where the gate falls through half of vddd. Another switch moves when
+* its gate crosses half its swing: vddd/2 for plain gates, vdd for the
+* boosted gates, which swing from 0 to about vin + vdd.
+meas tran ggap1 trig v(xadc.xst2.rst) val=$&vh fall=1 td=2760n targ v(xadc.xst1.xfbp.gate) val=$&vb fall=1 td=2760n
+meas tran ggap2 trig v(xadc.xst2.rst) val=$&vh fall=1 td=2760n targ v(xadc.xst1.xsap.gate) val=$&vh rise=1 td=2760n
+meas tran ggap3 trig v(xadc.xst2.rst) val=$&vh fall=1 td=2760n targ v(xadc.xsar.xdac.xsp.gate) val=$&vh rise=1 td=2760n
+meas tran ggap4 trig v(xadc.xsar.xdac.xsp.gate) val=$&vh fall=1 td=2780n targ v(xadc.xst2.xfbp.gate) val=$&vb fall=1 td=2780n
+meas tran ggap5 trig v(xadc.xsar.xdac.xsp.gate) val=$&vh fall=1 td=2780n targ v(xadc.xst2.xsap.gate) val=$&vh rise=1 td=2780n
+meas tran ggap6 trig v(xadc.xst1.rst) val=$&vh fall=1 td=2780n targ v(xadc.xst2.xsap.gate) val=$&vh rise=1 td=2780n
+meas tran ggap7 trig v(xadc.xst1.rst) val=$&vh fall=1 td=2780n targ v(xadc.xst2.xfbp.gate) val=$&vb fall=1 td=2780n
+
+* time from the SAR's sample to its first decision in the same frame
+meas tran sar_first trig v(xadc.xsar.xdac.xsp.gate) val=$&vh fall=1 td=2780n targ v(xadc.sar_clk) val=$&vh rise=1 td=2780n
+
+* calibration level at stage 1, 1 ns before each of the eight measuring
+* frames samples it; frames 2k and 2k+1 share a level
+let cal_in = v(xadc.x1p)-v(xadc.x1n)
+meas tran cal_lvl0 find cal_in at=944n
+meas tran cal_lvl1 find cal_in at=1084n
+meas tran cal_lvl2 find cal_in at=1224n
+meas tran cal_lvl3 find cal_in at=1364n
+meas tran cal_lvl4 find cal_in at=1504n
+meas tran cal_lvl5 find cal_in at=1644n
+meas tran cal_lvl6 find cal_in at=1784n
+meas tran cal_lvl7 find cal_in at=1924n
 
 * power over eleven whole conversions
 let pdda_w = -v(vdda)*i(vdda)
-meas tran pdda avg pdda_w from=2465n to=3565n
+meas tran pdda avg pdda_w from=2265n to=3365n
 let pddd_w = -v(vddd)*i(vddd)
-meas tran pddd avg pddd_w from=2465n to=3565n
+meas tran pddd avg pddd_w from=2265n to=3365n
 let prefp_w = -v(refp)*i(vrefp)
-meas tran prefp avg prefp_w from=2465n to=3565n
+meas tran prefp avg prefp_w from=2265n to=3365n
 let prefn_w = -v(refn)*i(vrefn)
-meas tran prefn avg prefn_w from=2465n to=3565n
+meas tran prefn avg prefn_w from=2265n to=3365n
 let pvcm_w = -v(refcm)*i(vvcm)
-meas tran pvcm avg pvcm_w from=2465n to=3565n
+meas tran pvcm avg pvcm_w from=2265n to=3365n
 let pbias_w = v(ibias)*10u
-meas tran pbias avg pbias_w from=2465n to=3565n
+meas tran pbias avg pbias_w from=2265n to=3365n
 let power_analog_mw = 1e3*(pdda+prefp+prefn+pvcm+pbias)
 let power_cells_mw = 1e3*pddd
 let power_spice_mw = power_analog_mw+power_cells_mw

@@ -58,7 +58,7 @@ XC3    n3b   vrefn cap_cmim w=19.1u l=19.1u
 
 * as in the stability bench; the closed feedback, sub-DAC and stage-2 input
 * switches are left out
-Xo1    s1p   s1n   o1p   o1n   cmc1  b_ota1 vdda 0 ota1
+Xo1    s1p   s1n   o1p   o1n   cmc1  b_ota1 0 vdda 0 ota1
 Xc1    o1p   o1n   cmc1  vcm   b_cm1 trk hld vdda 0 cmfb_sc
 XCf1p  s1n   o1p   cap_cmim w=28.3u l=28.3u
 XCf1n  s1p   o1n   cap_cmim w=28.3u l=28.3u
@@ -86,7 +86,7 @@ Es1    m1    0     value={v(v2p) - v(u2p) - v(v2n) + v(u2n)}
 * Stage 2 in hold
 * --------------------------------------------------------------------------
 
-Xo2    s2p   s2n   o2p   o2n   cmc2  b_ota2 vdda 0 ota2
+Xo2    s2p   s2n   o2p   o2n   cmc2  b_ota2 0 vdda 0 ota2
 Xc2    o2p   o2n   cmc2  vcm   b_cm2 trk hld vdda 0 cmfb_sc
 XCf2p  s2n   o2p   cap_cmim w=20u l=20u
 XCf2n  s2p   o2n   cap_cmim w=20u l=20u

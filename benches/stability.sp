@@ -38,7 +38,7 @@ Xbh    hld   hld0  vddd 0 sg13g2_buf_4
 
 * Loop break at the OTA outputs: a series source and a shunt current on
 * each side, driven in differential or common mode.
-Xo1    s1p   s1n   a1p   a1n   cmc1  b_ota1 vdda 0 ota1
+Xo1    s1p   s1n   a1p   a1n   cmc1  b_ota1 0 vdda 0 ota1
 Vi1p   a1p   o1p   dc 0 ac 0
 Vi1n   a1n   o1n   dc 0 ac 0
 Ii1p   0     o1p   dc 0 ac 0
@@ -81,7 +81,7 @@ Lq1    q1    cmc1  1g
 * Stage 2 in hold
 * --------------------------------------------------------------------------
 
-Xo2    s2p   s2n   a2p   a2n   cmc2  b_ota2 vdda 0 ota2
+Xo2    s2p   s2n   a2p   a2n   cmc2  b_ota2 0 vdda 0 ota2
 Vi2p   a2p   o2p   dc 0 ac 0
 Vi2n   a2n   o2n   dc 0 ac 0
 Ii2p   0     o2p   dc 0 ac 0

@@ -57,7 +57,7 @@ Xid2   dacb2 dac2  vddd 0 sg13g2_inv_4
 
 * As in the ota bench: Cf1 stays on the output and the outputs are shorted
 * while the stage tracks. The sub-DAC holds code 0, so the residue is zero.
-Xs1    s1p   s1n   o1p   o1n   cmc1  b_ota1 vdda 0 ota1
+Xs1    s1p   s1n   o1p   o1n   cmc1  b_ota1 rst1 vdda 0 ota1
 Xc1    o1p   o1n   cmc1  vcm   b_cm1 trk1 hld1 vdda 0 cmfb_sc
 XR1p   s1p   rst1  vrefn 0    sg13_lv_nmos w=4u  l=0.13u
 XR1n   s1n   rst1  vrefn 0    sg13_lv_nmos w=4u  l=0.13u
@@ -89,7 +89,7 @@ Xw2n   o1n   0     cparasitic c=40f
 * Stage 2
 * --------------------------------------------------------------------------
 
-Xs2    s2p   s2n   o2p   o2n   cmc2  b_ota2 vdda 0 ota2
+Xs2    s2p   s2n   o2p   o2n   cmc2  b_ota2 rst2 vdda 0 ota2
 Xc2    o2p   o2n   cmc2  vcm   b_cm2 trk2 hld2 vdda 0 cmfb_sc
 XR2p   s2p   rst2  vrefn 0    sg13_lv_nmos w=4u  l=0.13u
 XR2n   s2n   rst2  vrefn 0    sg13_lv_nmos w=4u  l=0.13u

@@ -128,7 +128,11 @@ xdbn bbn gbnd vrefn vss   sg13_lv_nmos w=2u l=0.13u
 xfbp outp bfp hld hldb vdd vss bootstrap_switch
 xfbn outn bfn hld hldb vdd vss bootstrap_switch
 
-xota gn gp outp outn cmc obias vdd vss ota1
+* Outputs shorted and the first stage equalised while tracking, so every
+* hold starts from the same state whatever the previous residue was.
+xsh outp outn trk trkb vdd vss bootstrap_switch
+
+xota gn gp outp outn cmc obias trk vdd vss ota1
 xcm  outp outn cmc vcm cmref trk hld vdd vss cmfb_sc
 
 * --------------------------------------------------------------------------

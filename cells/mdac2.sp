@@ -92,11 +92,12 @@ xdbn bbn gbnd vrefn vss   sg13_lv_nmos w=2u l=0.13u
 xfbp outp bfp hld hldb vdd vss bootstrap_switch
 xfbn outn bfn hld hldb vdd vss bootstrap_switch
 
-* Outputs shorted while tracking, so every hold starts from the same state
-* and incomplete settling is a fixed gain error that calibration removes.
+* Outputs shorted and the first stage equalised while tracking, so every
+* hold starts from the same state and incomplete settling is a fixed gain
+* error that calibration removes.
 xsh outp outn trk trkb vdd vss bootstrap_switch
 
-xota gn gp outp outn cmc obias vdd vss ota2
+xota gn gp outp outn cmc obias trk vdd vss ota2
 xcm  outp outn cmc vcm cmref trk hld vdd vss cmfb_sc
 
 * --------------------------------------------------------------------------

@@ -6,7 +6,8 @@
 * outp outn  outputs, common mode 0.60 V, outp follows inp
 * cmc        common-mode control from cmfb_sc, gates of the output PMOS loads
 * bias       input diode, the bias block sinks 10 uA from it
-.subckt ota1 inp inn outp outn cmc bias vdd vss
+* eq         high while the stage tracks: first-stage outputs equalised
+.subckt ota1 inp inn outp outn cmc bias eq vdd vss
 
 * --------------------------------------------------------------------------
 * Bias
@@ -52,6 +53,17 @@ XMPW   w    y    vdd  vdd sg13_lv_pmos w=8u   l=1u
 * w diode: one third of a load, cascoded like the loads
 XMNWC  w    vc2  lw   vss sg13_lv_nmos w=5u   l=0.3u
 XMNW   lw   w    vss  vss sg13_lv_nmos w=4u   l=1u
+
+* --------------------------------------------------------------------------
+* First-stage equaliser
+* --------------------------------------------------------------------------
+
+* Shorts o1a to o1b while the stage tracks. Without it the first stage rests
+* where the last hold left it, and the input pair's gate-drain capacitance
+* carries that state into the sampled charge. L = 0.5 um for its lower
+* threshold: 0.7 kohm at ss_cold with o1 near 0.5 V, which settles the 2.5 pF
+* Miller capacitors to 0.1 % in the 20 ns track with the outputs shorted.
+XME    o1a  eq   o1b  vss sg13_lv_nmos w=12u  l=0.5u
 
 * --------------------------------------------------------------------------
 * Second stage

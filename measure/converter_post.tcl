@@ -6,6 +6,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here linefit.tcl]
 source [file join $here figures.tcl]
 source [file join $here power.tcl]
+source [file join $here record.tcl]
 
 set levels 12
 set log [file join $env(SIGNOFF_DIR) run.log]
@@ -14,11 +15,53 @@ set names {}
 for {set k 1} {$k <= $levels} {incr k} {
     lappend names vin$k code$k
 }
-lappend names w1_hi w1_lo w2_hi w2_lo power_spice_mw
+lappend names w1_hi w1_lo w2_hi w2_lo power_spice_mw t_dvalid1 t_dvalid12
 for {set k 1} {$k <= 10} {incr k} {
     lappend names gap$k
 }
+for {set k 1} {$k <= 7} {incr k} {
+    lappend names ggap$k
+}
+for {set k 0} {$k < 8} {incr k} {
+    lappend names cal_lvl$k
+}
+lappend names sar_first
 set found [figures::read_log $log $names]
+
+# --------------------------------------------------------------------------
+# Frame alignment
+# --------------------------------------------------------------------------
+
+# The deck reads codes at fixed times, 5 ns into the first and the twelfth
+# dvalid pulse. A controller whose sequence has moved fails here instead of
+# giving codes of the wrong samples.
+foreach {name expected} {t_dvalid1 2275.0 t_dvalid12 3375.0} {
+    set found_ns [expr {1e9 * [dict get $found $name]}]
+    if {abs($found_ns - $expected) > 3.0} {
+        error [format "%s at %.1f ns, not near %.1f ns: the deck's code times no longer fit the controller" \
+            $name $found_ns $expected]
+    }
+}
+
+# --------------------------------------------------------------------------
+# Raw record
+# --------------------------------------------------------------------------
+
+# Every calibration frame and every conversion as the controller saw it,
+# from its activity dump.
+set conversions [record::conversions [file join $env(SIGNOFF_DIR) ctrl.vcd]]
+foreach conversion $conversions {
+    puts [record::format_line $conversion]
+}
+set live_after_cal 0
+foreach conversion $conversions {
+    if {[dict get $conversion time_ns] > 1e9 * [dict get $found t_dvalid1] - 20.0} {
+        incr live_after_cal
+    }
+}
+if {$live_after_cal < $levels} {
+    error "the activity dump holds $live_after_cal conversions after calibration, not $levels"
+}
 
 # --------------------------------------------------------------------------
 # DC linearity
@@ -34,6 +77,11 @@ lassign [linefit::fit $inputs $codes] slope intercept
 puts [format "dc_error_lsb = %.4f" [linefit::max_deviation $inputs $codes]]
 puts [format "gain_codes_per_v = %.3f" $slope]
 puts [format "gain_error_pct = %.3f" [expr {100.0 * ($slope * 1.2 / 1024.0 - 1.0)}]]
+
+# slope in codes per ideal LSB of 1.2 V / 1024, offset as the fitted code
+# at zero input less the mid code 512
+puts [format "slope = %.4f" [expr {$slope * 1.2 / 1024.0}]]
+puts [format "offset_lsb = %.3f" [expr {$intercept - 512.0}]]
 
 # --------------------------------------------------------------------------
 # Weights and code span
@@ -57,6 +105,29 @@ for {set k 1} {$k <= 10} {incr k} {
     lappend gaps [dict get $found gap$k]
 }
 puts [format "min_gap_ps = %.1f" [expr {1e12 * [figures::smallest $gaps]}]]
+
+set gate_gaps {}
+for {set k 1} {$k <= 7} {incr k} {
+    lappend gate_gaps [dict get $found ggap$k]
+}
+puts [format "min_gate_gap_ps = %.1f" [expr {1e12 * [figures::smallest $gate_gaps]}]]
+
+puts [format "sar_first_ns = %.3f" [expr {1e9 * [dict get $found sar_first]}]]
+
+# --------------------------------------------------------------------------
+# Calibration levels
+# --------------------------------------------------------------------------
+
+# The two frames of a weight sample the same ladder level after different
+# forced codes; their difference is the memory of the calibration path.
+set steps {}
+foreach pair {{0 1} {2 3} {4 5} {6 7}} {
+    lassign $pair first second
+    set level [dict get $found cal_lvl$first]
+    puts [format "cal_level%d_mv = %.3f" $first [expr {1e3 * $level}]]
+    lappend steps [expr {abs([dict get $found cal_lvl$second] - $level)}]
+}
+puts [format "cal_level_step_uv = %.2f" [expr {1e6 * [figures::largest $steps]}]]
 
 # --------------------------------------------------------------------------
 # Power

@@ -1,0 +1,75 @@
+# ==========================================================================
+# record.test  Conversion record from the controller's activity dump
+# ==========================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. measure record.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc write_case {name text} {
+    return [makeFile $text $name]
+}
+
+# --------------------------------------------------------------------------
+# Known record
+# --------------------------------------------------------------------------
+
+# Two cycles with correct high, ending at 25 ns and 45 ns. The first holds a
+# calibration frame of step 3 with D1 = +1, D2 = -1 and SAR 128.75; the
+# second a live frame (step 8) with D1 = 0, D2 = +1 and SAR 16.5.
+test record-known "each conversion is read at the end of its correct cycle" -body {
+    set result {}
+    foreach conversion [record::conversions [file join $cases record_two.vcd]] {
+        lappend result [dict get $conversion time_ns] [dict get $conversion cal] \
+            [dict get $conversion step] [dict get $conversion d1] \
+            [dict get $conversion d2] [dict get $conversion sar]
+    }
+    set result
+} -result {25.0 1 3 +1 -1 128.75 45.0 0 8 0 +1 16.5}
+
+test record-sign "codes keep their signs: 11 is +1 and 00 is -1" -body {
+    list [record::code_name 3] [record::code_name 1] [record::code_name 0] [record::code_name 2]
+} -result {+1 0 -1 ?}
+
+test record-line "a line names calibration frames by step and has no equals sign" -body {
+    set lines {}
+    foreach conversion [record::conversions [file join $cases record_two.vcd]] {
+        lappend lines [record::format_line $conversion]
+    }
+    list [string match "*cal3*D1 +1*D2 -1*SAR 128.75" [lindex $lines 0]] \
+        [string match "*live*D1  0*D2 +1*SAR 16.5" [lindex $lines 1]] \
+        [string first = [join $lines]]
+} -result {1 1 -1}
+
+# --------------------------------------------------------------------------
+# Missing and garbled input
+# --------------------------------------------------------------------------
+
+test record-missing-file "a missing dump fails" -body {
+    record::conversions [file join $cases no_such.vcd]
+} -returnCodes error -match glob -result "no activity dump at *"
+
+test record-missing-signal "a dump without sar_result fails" -body {
+    set text [read [set handle [open [file join $cases record_two.vcd]]]]
+    close $handle
+    set path [write_case no_sar.vcd [regsub {\$var reg 10 a sar_result \[9:0\] \$end\n} $text ""]]
+    record::conversions $path
+} -returnCodes error -result "[file join [tcltest::temporaryDirectory] no_sar.vcd] declares no signal ctrl.sar_result"
+
+test record-garbled "a garbled value change fails" -body {
+    set text [read [set handle [open [file join $cases record_two.vcd]]]]
+    close $handle
+    set path [write_case garbled.vcd [string map {"b11 K" "b11K garbage"} $text]]
+    record::conversions $path
+} -returnCodes error -match glob -result "*is not a value change*"
+
+test record-truncated "a dump cut inside its definitions fails" -body {
+    set text [read [set handle [open [file join $cases record_two.vcd]]]]
+    close $handle
+    set path [write_case cut.vcd [string range $text 0 [string first {$upscope} $text]]]
+    record::conversions $path
+} -returnCodes error -match glob -result "*ends before its definitions do"
+
+cleanupTests
