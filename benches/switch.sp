@@ -61,7 +61,8 @@ Cpwr   pwrout 0 1.2p
 set num_threads=1
 save v(ronin) v(ronout) v(pedsrc) v(pedout) i(vimeas) i(vpwr)
 + v(railin) v(railout) v(clk) v(clkb) v(vrail) v(vpwr)
-+ v(xrail.gate) v(xrail.top) v(xrail.bot) v(xrail.pg) v(xrail.mid)
++ v(xrail.gate) v(xrail.top) v(xrail.bot) v(xrail.pg) v(xrail.q)
++ v(xrail.n1) v(xrail.mid)
 tran 50p 700n
 let vdrop = v(ronin) - v(ronout)
 
@@ -118,61 +119,90 @@ let ngate = v(xrail.gate)
 let ntop  = v(xrail.top)
 let nbot  = v(xrail.bot)
 let npg   = v(xrail.pg)
+let nq    = v(xrail.q)
+let nn1   = v(xrail.n1)
 let nmid  = v(xrail.mid)
 let nclk  = v(clk)
 let nclkb = v(clkb)
 let nvdd  = v(vrail)
 let nzero = nin * 0
 
-* every device of the cell, as drain gate source bulk, in the cell's order
+* Oxide pairs are gate to source and drain, well pairs a PMOS source or
+* drain to its n-well, and substrate pairs an NMOS diffusion or an n-well
+* to the grounded substrate.
 define mx(xa, xb) (xa + xb + abs(xa - xb)) / 2
 define oxide(xd, xg, xs) vecmax(mx(abs(xg - xs), abs(xg - xd)))
 define channel(xd, xs) vecmax(abs(xd - xs))
-define junction(xd, xs, xb) vecmax(mx(abs(xs - xb), abs(xd - xb)))
-let oxmax = 0
-let dsmax = 0
-let jnmax = 0
-let oxmax = mx(oxmax, oxide(nout, ngate, nin))
-let dsmax = mx(dsmax, channel(nout, nin))
-let jnmax = mx(jnmax, junction(nout, nin, nzero))
-let oxmax = mx(oxmax, oxide(nout, nclkb, nin))
-let dsmax = mx(dsmax, channel(nout, nin))
-let jnmax = mx(jnmax, junction(nout, nin, nvdd))
-let oxmax = mx(oxmax, oxide(nvdd, ngate, ntop))
-let dsmax = mx(dsmax, channel(nvdd, ntop))
-let jnmax = mx(jnmax, junction(nvdd, ntop, ntop))
-let oxmax = mx(oxmax, oxide(nbot, nclkb, nzero))
-let dsmax = mx(dsmax, channel(nbot, nzero))
-let jnmax = mx(jnmax, junction(nbot, nzero, nzero))
-let oxmax = mx(oxmax, oxide(nbot, ngate, nin))
-let dsmax = mx(dsmax, channel(nbot, nin))
-let jnmax = mx(jnmax, junction(nbot, nin, nzero))
-let oxmax = mx(oxmax, oxide(ngate, npg, ntop))
-let dsmax = mx(dsmax, channel(ngate, ntop))
-let jnmax = mx(jnmax, junction(ngate, ntop, ntop))
-let oxmax = mx(oxmax, oxide(npg, nclk, nvdd))
-let dsmax = mx(dsmax, channel(npg, nvdd))
-let jnmax = mx(jnmax, junction(npg, nvdd, nvdd))
-let oxmax = mx(oxmax, oxide(npg, nclk, nbot))
-let dsmax = mx(dsmax, channel(npg, nbot))
-let jnmax = mx(jnmax, junction(npg, nbot, nzero))
-let oxmax = mx(oxmax, oxide(npg, ngate, nbot))
-let dsmax = mx(dsmax, channel(npg, nbot))
-let jnmax = mx(jnmax, junction(npg, nbot, nzero))
-let oxmax = mx(oxmax, oxide(ngate, npg, nmid))
-let dsmax = mx(dsmax, channel(ngate, nmid))
-let jnmax = mx(jnmax, junction(ngate, nmid, nzero))
-let oxmax = mx(oxmax, oxide(nmid, nclkb, nzero))
-let dsmax = mx(dsmax, channel(nmid, nzero))
-let jnmax = mx(jnmax, junction(nmid, nzero, nzero))
-let oxmax = mx(oxmax, oxide(nmid, nclk, nbot))
-let dsmax = mx(dsmax, channel(nmid, nbot))
-let jnmax = mx(jnmax, junction(nmid, nbot, nzero))
-let pairmax = mx(mx(oxmax, dsmax), jnmax)
+define well(xd, xs, xb) vecmax(mx(abs(xs - xb), abs(xd - xb)))
+define ndiff(xd, xs) vecmax(mx(abs(xd), abs(xs)))
+define nwell(xb) vecmax(abs(xb))
+let oxmax  = 0
+let dsmax  = 0
+let wlmax  = 0
+let submax = 0
+
+* every device of the cell, as drain gate source bulk, in the cell's order
+let oxmax  = mx(oxmax, oxide(nout, ngate, nin))
+let dsmax  = mx(dsmax, channel(nout, nin))
+let submax = mx(submax, ndiff(nout, nin))
+let oxmax  = mx(oxmax, oxide(nout, nclkb, nin))
+let dsmax  = mx(dsmax, channel(nout, nin))
+let wlmax  = mx(wlmax, well(nout, nin, nvdd))
+let submax = mx(submax, nwell(nvdd))
+let oxmax  = mx(oxmax, oxide(nvdd, ngate, ntop))
+let dsmax  = mx(dsmax, channel(nvdd, ntop))
+let wlmax  = mx(wlmax, well(nvdd, ntop, ntop))
+let submax = mx(submax, nwell(ntop))
+let oxmax  = mx(oxmax, oxide(nbot, nclkb, nzero))
+let dsmax  = mx(dsmax, channel(nbot, nzero))
+let submax = mx(submax, ndiff(nbot, nzero))
+let oxmax  = mx(oxmax, oxide(nbot, ngate, nin))
+let dsmax  = mx(dsmax, channel(nbot, nin))
+let submax = mx(submax, ndiff(nbot, nin))
+let oxmax  = mx(oxmax, oxide(ngate, npg, ntop))
+let dsmax  = mx(dsmax, channel(ngate, ntop))
+let wlmax  = mx(wlmax, well(ngate, ntop, ntop))
+let oxmax  = mx(oxmax, oxide(nq, npg, nvdd))
+let dsmax  = mx(dsmax, channel(nq, nvdd))
+let wlmax  = mx(wlmax, well(nq, nvdd, ntop))
+let oxmax  = mx(oxmax, oxide(ngate, ngate, nq))
+let dsmax  = mx(dsmax, channel(ngate, nq))
+let wlmax  = mx(wlmax, well(ngate, nq, ntop))
+let oxmax  = mx(oxmax, oxide(npg, nclk, nvdd))
+let dsmax  = mx(dsmax, channel(npg, nvdd))
+let wlmax  = mx(wlmax, well(npg, nvdd, nvdd))
+let oxmax  = mx(oxmax, oxide(npg, nclk, nbot))
+let dsmax  = mx(dsmax, channel(npg, nbot))
+let submax = mx(submax, ndiff(npg, nbot))
+let oxmax  = mx(oxmax, oxide(npg, ngate, nbot))
+let dsmax  = mx(dsmax, channel(npg, nbot))
+let submax = mx(submax, ndiff(npg, nbot))
+let oxmax  = mx(oxmax, oxide(ngate, ntop, nn1))
+let dsmax  = mx(dsmax, channel(ngate, nn1))
+let submax = mx(submax, ndiff(ngate, nn1))
+let oxmax  = mx(oxmax, oxide(nn1, npg, nmid))
+let dsmax  = mx(dsmax, channel(nn1, nmid))
+let submax = mx(submax, ndiff(nn1, nmid))
+let oxmax  = mx(oxmax, oxide(nmid, nclkb, nzero))
+let dsmax  = mx(dsmax, channel(nmid, nzero))
+let submax = mx(submax, ndiff(nmid, nzero))
+let oxmax  = mx(oxmax, oxide(nmid, nclk, nbot))
+let dsmax  = mx(dsmax, channel(nmid, nbot))
+let submax = mx(submax, ndiff(nmid, nbot))
+
+* The vdd limit applies to oxide, channel and well pairs. The substrate
+* figure is set by the boosted gate and top plate, which sit in an n+
+* diffusion and an n-well on the grounded substrate.
+let pairmax = mx(mx(oxmax, dsmax), wlmax)
 echo max_pair_v = $&pairmax
 echo max_oxide_v = $&oxmax
 echo max_vds_v = $&dsmax
-echo max_junction_v = $&jnmax
+echo max_well_v = $&wlmax
+echo substrate_v = $&submax
+
+* the clock's own overshoot, which every clocked device sees
+let clkpk = mx(vecmax(nclk), vecmax(nclkb))
+echo clock_peak_v = $&clkpk
 
 * boosted gate to substrate while the channel is on
 let gb = vecmax(ngate)

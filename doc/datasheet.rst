@@ -188,27 +188,33 @@ its bench printed at tt, ss_cold and ff_hot (schematic view).
    * - Bootstrapped switch Ron, worst over 0.3 to 0.9 V (ohm)
      - 100
      - ``switch``
-     - 60.1
-     - 90.7
-     - 52.7
+     - 58.0
+     - 85.6
+     - 52.5
    * - Ron spread over 0.3 to 0.9 V, (max - min) / mean (%)
      - 20
      - ``switch``
-     - 11.2
-     - 16.9
-     - 15.3
+     - 10.0
+     - 17.3
+     - 14.3
    * - Largest gate-oxide voltage, rail inputs (V)
      - vdd
      - ``switch``
-     - 1.44
-     - 1.33
-     - 1.56
+     - 1.27
+     - 1.16
+     - 1.37
    * - Largest drain-source voltage, rail inputs (V)
      - vdd
      - ``switch``
-     - 1.55
-     - 1.51
-     - 1.58
+     - 1.24
+     - 1.12
+     - 1.36
+   * - Boosted gate and top plate to substrate, rail inputs (V)
+     - none
+     - ``switch``
+     - 2.23
+     - 2.02
+     - 2.40
    * - Comparator decision time, 1 mV at 0.6 V common mode (ns)
      - 1.5
      - ``comparator``
@@ -284,9 +290,10 @@ its bench printed at tt, ss_cold and ff_hot (schematic view).
 
 The comparator's power and its noise estimate at ff_hot exceed their
 budgets, and so do the ladder's power and OTA1's power at ff_hot. The
-bootstrapped switch exceeds vdd across its oxide by up to 0.24 V and across a
-drain-source pair by up to 0.26 V at ff_hot with rail inputs, and the junction
-of the boosted gate to the substrate reaches 2.42 V. These stay open items.
+bootstrapped switch exceeds vdd by up to 82 mV (ss_cold) for at most 0.56 ns
+at clock and input edges, where the clock line itself overshoots vdd by up to
+49 mV, and its boosted gate and top plate reach 2.40 V to the substrate at
+ff_hot (doc/notes/switch-overstress.rst). These stay open items.
 
 
 6 Run times

@@ -58,7 +58,7 @@ and "not yet run" means that the part it guards is not built.
        top plates reset to vrefn where an NMOS has full drive, comparators
        with a second input pair, L of 0.3 um or more where headroom is short.
      - ``switch`` bench (Ron over 0.3 to 0.9 V) and ``comparator`` bench
-       (decision time at 0.6 V common mode), both at ss_cold (Ron at most 90.7 ohm and flat within plus and minus 8.4 % at ss_cold; a 1 mV decision in 1.37 ns at ss_cold).
+       (decision time at 0.6 V common mode), both at ss_cold (Ron at most 85.6 ohm and flat within plus and minus 8.7 % at ss_cold; a 1 mV decision in 1.37 ns at ss_cold).
    * - R5
      - A CMFB refreshed once per conversion from uncharged capacitors needs
        about 1.2 us to settle.
@@ -105,10 +105,15 @@ and "not yet run" means that the part it guards is not built.
      - A rail input puts the boosted gate near 2.5 V and the discharge
        device near 1.6 V.
      - minor, reliability
-     - The gate discharge path is cascoded, so no device sees more than
-       vdd across a terminal pair.
-     - ``switch`` bench at ff_hot with the input at 0 V and at vdd
-       (still open: 1.56 V across an oxide and 1.58 V drain to source at ff_hot, and 2.42 V from the boosted gate's junction to the substrate, which only an isolated p-well would remove).
+     - A protection device gated by the top plate leads the cascoded gate
+       discharge path, and the gate is precharged from vdd at turn-on, so
+       the bottom plate stays near vss.
+     - ``switch`` bench at every corner with the input at 0 V and at vdd
+       (still open: the largest pair is 1.37 V at ff_hot, 1.16 V at ss_cold
+       and 1.27 V at tt, at clock and input edges for at most 0.56 ns, where
+       the clock line itself reaches 1.35, 1.13 and 1.25 V. The boosted gate
+       and top plate reach 2.40 V to the substrate at ff_hot, and only an
+       isolated p-well would lower the NMOS part).
    * - R12
      - A sub-ADC comparator that resolves after the sub-DAC has switched
        changes its output, and a register reading it later adds a weight
