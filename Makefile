@@ -10,7 +10,7 @@ CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdce
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl synth test check demo signoff clean
+.PHONY: all rtl synth test check demo signoff crossings clean
 
 all: rtl synth
 
@@ -51,6 +51,10 @@ check: test signoff
 
 demo: rtl
 	signoff sim signoff/millrace.toml converter --corner tt --out $(BUILD)/demo
+
+# block benches at the corner crossings, outside CI
+crossings:
+	tclsh benches/crossings.tcl $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

@@ -61,6 +61,7 @@ On a machine with the tools listed below:
 
     bash .ci/run        # installs Debian packages, builds, runs make check
     make demo           # converter at tt: codes, weights and power
+    make crossings      # block benches at the corner crossings, outside CI
 
 `make check` runs the tcltest files, the controller testbench in Icarus and
 `signoff run signoff/millrace.toml`. Only a last line of `SIGNOFF PASS` from
