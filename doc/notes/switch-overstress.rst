@@ -15,9 +15,9 @@ oxide at ff_hot.
 
 A protection device gated by the top plate now sits between the gate and the
 cascode, so the cascode's drain stays one threshold below the boosted gate.
-A diode-connected PMOS pair precharges the gate from vdd, pg falls over about
-0.5 ns and Xin is twice as wide, so the bottom plate stays within 80 mV of
-vss at turn-on. The boost capacitor grew to 19 x 19 um to keep Ron flat over
+Two PMOS devices in series, the second diode-connected, precharge the gate
+from vdd, Xtop is half as wide, pg falls over 0.5 to 0.8 ns and Xin is twice
+as wide, so the bottom plate stays within 80 mV of vss at turn-on. The boost capacitor grew to 19 x 19 um to keep Ron flat over
 the extra gate load. Seen in the ``switch`` bench at ff_hot.
 
 The bench prints the figures below for the switch that takes 0 V and then
