@@ -12,7 +12,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl synth test check demo converter mismatch signoff clean
+.PHONY: all rtl synth test check demo converter mismatch crossings signoff clean
 
 all: rtl synth
 
@@ -64,6 +64,10 @@ converter: rtl
 # three fixed mismatch seeds of the whole converter at tt
 mismatch: rtl
 	signoff sim signoff/millrace.toml converter --corner tt --samples 3 --out $(BUILD)/mismatch
+
+# block benches at the corner crossings
+crossings:
+	tclsh benches/crossings.tcl $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)
