@@ -8,7 +8,7 @@ namespace eval record {
     # Signals of millrace_ctrl that make up one conversion's record. Each is
     # read at the end of the cycle in which correct is high, which is when
     # the controller turns them into dout or a weight.
-    variable fields {correct sample_cal sample_step d1_sample d2_sample sar_result}
+    variable fields {correct cal_done sample_cal sample_step d1_sample d2_sample sar_result}
 }
 
 # --------------------------------------------------------------------------
@@ -88,8 +88,9 @@ proc record::read_vcd {path wanted} {
         } else {
             error "$path line $number is not a value change: '$line'"
         }
+        # Icarus lists parameter values before the first timestamp
         if {$time eq ""} {
-            error "$path line $number changes a value before any timestamp"
+            set time 0
         }
         if {[dict exists $codes $code]} {
             foreach name [dict get $codes $code] {
@@ -121,9 +122,9 @@ proc record::Integer {bits} {
 # Conversions
 # --------------------------------------------------------------------------
 
-# One dict per conversion with time_ns (the edge that ends the cycle), cal,
-# step, d1, d2 (codes +1, 0, -1) and sar (SAR result in LSB, with its half
-# and quarter units), in order.
+# One dict per conversion with time_ns (the edge that ends the cycle), done
+# (cal_done), cal, step, d1, d2 (codes +1, 0, -1) and sar (SAR result in
+# LSB, with its half and quarter units), in order.
 proc record::conversions {path} {
     variable fields
     set state [dict create]
@@ -142,6 +143,7 @@ proc record::conversions {path} {
             set sar [dict get $before sar_result]
             lappend result [dict create \
                 time_ns [expr {$time / 1000.0}] \
+                done    [dict get $before cal_done] \
                 cal     [dict get $before sample_cal] \
                 step    [dict get $before sample_step] \
                 d1      [code_name [dict get $before d1_sample]] \
@@ -164,10 +166,17 @@ proc record::code_name {value} {
 }
 
 # One line of the bench's log; it holds no equals sign, so that no figure
-# is read from it.
+# is read from it. Frames before calibration give no output and are marked
+# wait.
 proc record::format_line {conversion} {
     dict with conversion {
-        set kind [expr {$cal eq "1" && $step != 8 ? "cal$step" : "live"}]
+        if {$cal eq "1" && $step != 8} {
+            set kind cal$step
+        } elseif {$done eq "1"} {
+            set kind live
+        } else {
+            set kind wait
+        }
         return [format "record %9.1f ns  %-5s  D1 %2s  D2 %2s  SAR %s" \
             $time_ns $kind $d1 $d2 $sar]
     }

@@ -18,16 +18,23 @@ proc write_case {name text} {
 
 # Two cycles with correct high, ending at 25 ns and 45 ns. The first holds a
 # calibration frame of step 3 with D1 = +1, D2 = -1 and SAR 128.75; the
-# second a live frame (step 8) with D1 = 0, D2 = +1 and SAR 16.5.
+# second a live frame (step 8, after cal_done) with D1 = 0, D2 = +1 and
+# SAR 16.5.
 test record-known "each conversion is read at the end of its correct cycle" -body {
     set result {}
     foreach conversion [record::conversions [file join $cases record_two.vcd]] {
-        lappend result [dict get $conversion time_ns] [dict get $conversion cal] \
+        lappend result [dict get $conversion time_ns] [dict get $conversion done] \
+            [dict get $conversion cal] \
             [dict get $conversion step] [dict get $conversion d1] \
             [dict get $conversion d2] [dict get $conversion sar]
     }
     set result
-} -result {25.0 1 3 +1 -1 128.75 45.0 0 8 0 +1 16.5}
+} -result {25.0 0 1 3 +1 -1 128.75 45.0 1 0 8 0 +1 16.5}
+
+test record-wait "a frame before calibration ends is marked wait, not live" -body {
+    set conversion [dict create time_ns 5.0 done 0 cal 0 step 0 d1 0 d2 0 sar 128.0]
+    string match "*wait*" [record::format_line $conversion]
+} -result 1
 
 test record-sign "codes keep their signs: 11 is +1 and 00 is -1" -body {
     list [record::code_name 3] [record::code_name 1] [record::code_name 0] [record::code_name 2]
