@@ -51,8 +51,9 @@ signoff: rtl
 
 check: test signoff
 
+# one calibration and three codes at tt; make converter runs the whole bench
 demo: rtl
-	signoff sim signoff/millrace.toml converter --corner tt --out $(BUILD)/demo
+	signoff sim signoff/millrace.toml demo --corner tt --out $(BUILD)/demo
 
 # --------------------------------------------------------------------------
 # Runs outside CI
