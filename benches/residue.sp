@@ -1,4 +1,4 @@
-millrace-adc residue: stage 1 at 31 levels, stage 2 as its load
+millrace-adc residue: stage 1 at 16 levels, stage 2 as its load
 * ==========================================================================
 * residue.sp  Stage-1 residue at the end of hold, per segment
 * ==========================================================================
@@ -49,70 +49,43 @@ xph clk seq1 seq2 seq3 0 0 0 0 0 0 0 c1hi c1lo c2hi c2lo
 * Input
 * --------------------------------------------------------------------------
 
-* 31 levels from -0.5 V to +0.5 V, each changed in the middle of the hold
-* that follows its sample
-vinp inpsrc 0 pwl(0 {vcm-0.25}
-+ 560n {vcm-0.25} 562n {vcm-0.233335}
-+ 660n {vcm-0.233335} 662n {vcm-0.216665}
-+ 760n {vcm-0.216665} 762n {vcm-0.2}
-+ 860n {vcm-0.2} 862n {vcm-0.183335}
-+ 960n {vcm-0.183335} 962n {vcm-0.166665}
-+ 1060n {vcm-0.166665} 1062n {vcm-0.15}
-+ 1160n {vcm-0.15} 1162n {vcm-0.133335}
-+ 1260n {vcm-0.133335} 1262n {vcm-0.116665}
-+ 1360n {vcm-0.116665} 1362n {vcm-0.1}
-+ 1460n {vcm-0.1} 1462n {vcm-0.083335}
-+ 1560n {vcm-0.083335} 1562n {vcm-0.066665}
-+ 1660n {vcm-0.066665} 1662n {vcm-0.05}
-+ 1760n {vcm-0.05} 1762n {vcm-0.033335}
-+ 1860n {vcm-0.033335} 1862n {vcm-0.016665}
-+ 1960n {vcm-0.016665} 1962n {vcm+0}
-+ 2060n {vcm+0} 2062n {vcm+0.016665}
-+ 2160n {vcm+0.016665} 2162n {vcm+0.033335}
-+ 2260n {vcm+0.033335} 2262n {vcm+0.05}
-+ 2360n {vcm+0.05} 2362n {vcm+0.066665}
-+ 2460n {vcm+0.066665} 2462n {vcm+0.083335}
-+ 2560n {vcm+0.083335} 2562n {vcm+0.1}
-+ 2660n {vcm+0.1} 2662n {vcm+0.116665}
-+ 2760n {vcm+0.116665} 2762n {vcm+0.133335}
-+ 2860n {vcm+0.133335} 2862n {vcm+0.15}
-+ 2960n {vcm+0.15} 2962n {vcm+0.166665}
-+ 3060n {vcm+0.166665} 3062n {vcm+0.183335}
-+ 3160n {vcm+0.183335} 3162n {vcm+0.2}
-+ 3260n {vcm+0.2} 3262n {vcm+0.216665}
-+ 3360n {vcm+0.216665} 3362n {vcm+0.233335}
-+ 3460n {vcm+0.233335} 3462n {vcm+0.25})
-vinn innsrc 0 pwl(0 {vcm+0.25}
-+ 560n {vcm+0.25} 562n {vcm+0.233335}
-+ 660n {vcm+0.233335} 662n {vcm+0.216665}
-+ 760n {vcm+0.216665} 762n {vcm+0.2}
-+ 860n {vcm+0.2} 862n {vcm+0.183335}
-+ 960n {vcm+0.183335} 962n {vcm+0.166665}
-+ 1060n {vcm+0.166665} 1062n {vcm+0.15}
-+ 1160n {vcm+0.15} 1162n {vcm+0.133335}
-+ 1260n {vcm+0.133335} 1262n {vcm+0.116665}
-+ 1360n {vcm+0.116665} 1362n {vcm+0.1}
-+ 1460n {vcm+0.1} 1462n {vcm+0.083335}
-+ 1560n {vcm+0.083335} 1562n {vcm+0.066665}
-+ 1660n {vcm+0.066665} 1662n {vcm+0.05}
-+ 1760n {vcm+0.05} 1762n {vcm+0.033335}
-+ 1860n {vcm+0.033335} 1862n {vcm+0.016665}
-+ 1960n {vcm+0.016665} 1962n {vcm-0}
-+ 2060n {vcm-0} 2062n {vcm-0.016665}
-+ 2160n {vcm-0.016665} 2162n {vcm-0.033335}
-+ 2260n {vcm-0.033335} 2262n {vcm-0.05}
-+ 2360n {vcm-0.05} 2362n {vcm-0.066665}
-+ 2460n {vcm-0.066665} 2462n {vcm-0.083335}
-+ 2560n {vcm-0.083335} 2562n {vcm-0.1}
-+ 2660n {vcm-0.1} 2662n {vcm-0.116665}
-+ 2760n {vcm-0.116665} 2762n {vcm-0.133335}
-+ 2860n {vcm-0.133335} 2862n {vcm-0.15}
-+ 2960n {vcm-0.15} 2962n {vcm-0.166665}
-+ 3060n {vcm-0.166665} 3062n {vcm-0.183335}
-+ 3160n {vcm-0.183335} 3162n {vcm-0.2}
-+ 3260n {vcm-0.2} 3262n {vcm-0.216665}
-+ 3360n {vcm-0.216665} 3362n {vcm-0.233335}
-+ 3460n {vcm-0.233335} 3462n {vcm-0.25})
+* Five levels in each segment over -0.5 V to +0.5 V, stepped alternately
+* from both ends of the range so that a residue which remembers its
+* neighbour does not hide in a ramp. Level 0 is taken twice, after -0.5 V
+* and after +0.5 V. Each level changes in the middle of the hold that
+* follows its sample.
+vinp inpsrc 0 pwl(0 {vcm-0.250}
++ 560n {vcm-0.250} 562n {vcm+0.000}
++ 660n {vcm+0.000} 662n {vcm+0.250}
++ 760n {vcm+0.250} 762n {vcm+0.000}
++ 860n {vcm+0.000} 862n {vcm-0.210}
++ 960n {vcm-0.210} 962n {vcm+0.210}
++ 1060n {vcm+0.210} 1062n {vcm-0.170}
++ 1160n {vcm-0.170} 1162n {vcm+0.170}
++ 1260n {vcm+0.170} 1262n {vcm-0.130}
++ 1360n {vcm-0.130} 1362n {vcm+0.130}
++ 1460n {vcm+0.130} 1462n {vcm-0.090}
++ 1560n {vcm-0.090} 1562n {vcm+0.090}
++ 1660n {vcm+0.090} 1662n {vcm-0.060}
++ 1760n {vcm-0.060} 1762n {vcm+0.060}
++ 1860n {vcm+0.060} 1862n {vcm-0.030}
++ 1960n {vcm-0.030} 1962n {vcm+0.030})
+vinn innsrc 0 pwl(0 {vcm+0.250}
++ 560n {vcm+0.250} 562n {vcm-0.000}
++ 660n {vcm-0.000} 662n {vcm-0.250}
++ 760n {vcm-0.250} 762n {vcm-0.000}
++ 860n {vcm-0.000} 862n {vcm+0.210}
++ 960n {vcm+0.210} 962n {vcm-0.210}
++ 1060n {vcm-0.210} 1062n {vcm+0.170}
++ 1160n {vcm+0.170} 1162n {vcm-0.170}
++ 1260n {vcm-0.170} 1262n {vcm+0.130}
++ 1360n {vcm+0.130} 1362n {vcm-0.130}
++ 1460n {vcm-0.130} 1462n {vcm+0.090}
++ 1560n {vcm+0.090} 1562n {vcm-0.090}
++ 1660n {vcm-0.090} 1662n {vcm+0.060}
++ 1760n {vcm+0.060} 1762n {vcm-0.060}
++ 1860n {vcm-0.060} 1862n {vcm+0.030}
++ 1960n {vcm+0.030} 1962n {vcm-0.030})
 rinp  inpsrc vinp 100
 rinn  innsrc vinn 100
 
@@ -135,7 +108,7 @@ xsar r2p r2n sar_trk sar_clk 0 0 0 0 0 0 0 0 0 0 cmp vcm vrefp vrefn vdda 0 sar
 .control
 option klu
 save vinp vinn r1p r1n d1hi d1lo
-tran 1n 3605.3n
+tran 1n 2105.3n
 let vin_diff = v(vinp)-v(vinn)
 let res_diff = v(r1p)-v(r1n)
 
@@ -204,64 +177,9 @@ meas tran vin16 find vin_diff at=2024n
 meas tran res16 find res_diff at=2104.5n
 meas tran hi16 find v(d1hi) at=2104.5n
 meas tran lo16 find v(d1lo) at=2104.5n
-meas tran vin17 find vin_diff at=2124n
-meas tran res17 find res_diff at=2204.5n
-meas tran hi17 find v(d1hi) at=2204.5n
-meas tran lo17 find v(d1lo) at=2204.5n
-meas tran vin18 find vin_diff at=2224n
-meas tran res18 find res_diff at=2304.5n
-meas tran hi18 find v(d1hi) at=2304.5n
-meas tran lo18 find v(d1lo) at=2304.5n
-meas tran vin19 find vin_diff at=2324n
-meas tran res19 find res_diff at=2404.5n
-meas tran hi19 find v(d1hi) at=2404.5n
-meas tran lo19 find v(d1lo) at=2404.5n
-meas tran vin20 find vin_diff at=2424n
-meas tran res20 find res_diff at=2504.5n
-meas tran hi20 find v(d1hi) at=2504.5n
-meas tran lo20 find v(d1lo) at=2504.5n
-meas tran vin21 find vin_diff at=2524n
-meas tran res21 find res_diff at=2604.5n
-meas tran hi21 find v(d1hi) at=2604.5n
-meas tran lo21 find v(d1lo) at=2604.5n
-meas tran vin22 find vin_diff at=2624n
-meas tran res22 find res_diff at=2704.5n
-meas tran hi22 find v(d1hi) at=2704.5n
-meas tran lo22 find v(d1lo) at=2704.5n
-meas tran vin23 find vin_diff at=2724n
-meas tran res23 find res_diff at=2804.5n
-meas tran hi23 find v(d1hi) at=2804.5n
-meas tran lo23 find v(d1lo) at=2804.5n
-meas tran vin24 find vin_diff at=2824n
-meas tran res24 find res_diff at=2904.5n
-meas tran hi24 find v(d1hi) at=2904.5n
-meas tran lo24 find v(d1lo) at=2904.5n
-meas tran vin25 find vin_diff at=2924n
-meas tran res25 find res_diff at=3004.5n
-meas tran hi25 find v(d1hi) at=3004.5n
-meas tran lo25 find v(d1lo) at=3004.5n
-meas tran vin26 find vin_diff at=3024n
-meas tran res26 find res_diff at=3104.5n
-meas tran hi26 find v(d1hi) at=3104.5n
-meas tran lo26 find v(d1lo) at=3104.5n
-meas tran vin27 find vin_diff at=3124n
-meas tran res27 find res_diff at=3204.5n
-meas tran hi27 find v(d1hi) at=3204.5n
-meas tran lo27 find v(d1lo) at=3204.5n
-meas tran vin28 find vin_diff at=3224n
-meas tran res28 find res_diff at=3304.5n
-meas tran hi28 find v(d1hi) at=3304.5n
-meas tran lo28 find v(d1lo) at=3304.5n
-meas tran vin29 find vin_diff at=3324n
-meas tran res29 find res_diff at=3404.5n
-meas tran hi29 find v(d1hi) at=3404.5n
-meas tran lo29 find v(d1lo) at=3404.5n
-meas tran vin30 find vin_diff at=3424n
-meas tran res30 find res_diff at=3504.5n
-meas tran hi30 find v(d1hi) at=3504.5n
-meas tran lo30 find v(d1lo) at=3504.5n
-meas tran vin31 find vin_diff at=3524n
-meas tran res31 find res_diff at=3604.5n
-meas tran hi31 find v(d1hi) at=3604.5n
-meas tran lo31 find v(d1lo) at=3604.5n
+
+* level 0 after +0.5 V minus level 0 after -0.5 V
+let memory_mv = 1e3*(res4-res2)
+print memory_mv
+rusage all
 .endc

@@ -6,7 +6,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here linefit.tcl]
 source [file join $here figures.tcl]
 
-set levels 31
+set levels 16
 set log [file join $env(SIGNOFF_DIR) run.log]
 
 set names {}
