@@ -83,12 +83,17 @@ proc residue2::figures {found} {
         error "the live code of conversion $live is $code($live), not $code($held) as forced"
     }
 
+    # Each difference comes with the difference of its stage-2 inputs, the
+    # part that stage 1 adds.
     set result [dict create]
     lassign [dict get $plan step_p1] zero plus
     dict set result step_p1_mv [expr {1e3 * ($r($zero) - $r($plus))}]
+    dict set result step_p1_input_mv [expr {1e3 * ($x($zero) - $x($plus))}]
     lassign [dict get $plan step_m1] minus zero
     dict set result step_m1_mv [expr {1e3 * ($r($minus) - $r($zero))}]
+    dict set result step_m1_input_mv [expr {1e3 * ($x($minus) - $x($zero))}]
     dict set result live_minus_forced_mv [expr {1e3 * ($r($live) - $r($held))}]
+    dict set result live_minus_forced_input_mv [expr {1e3 * ($x($live) - $x($held))}]
 
     # line of each segment, forced codes at the segment ends included
     set xs {}
@@ -134,7 +139,8 @@ if {[info script] eq $::argv0} {
     set log [file join $env(SIGNOFF_DIR) run.log]
     set found [figures::read_log $log [residue2::names]]
     set result [residue2::figures $found]
-    foreach name {step_p1_mv step_m1_mv live_minus_forced_mv deviation_mv
+    foreach name {step_p1_mv step_p1_input_mv step_m1_mv step_m1_input_mv
+                  live_minus_forced_mv live_minus_forced_input_mv deviation_mv
                   memory_mv memory_input_mv} {
         puts [format "%s = %.4f" $name [dict get $result $name]]
     }

@@ -111,6 +111,19 @@ test live-below "a forced output above the live one is negative" -body {
     near [dict get $result live_minus_forced_mv] -0.3
 } -result 1
 
+test live-input "a stage-1 shift of the live level shows as its input difference" -body {
+    set result [residue2::figures [model -shift {8 0.0005}]]
+    list [near [dict get $result live_minus_forced_mv] 1.015] \
+        [near [dict get $result live_minus_forced_input_mv] 0.5]
+} -result {1 1}
+
+test steps-input "input differences of the step pairs keep their order" -body {
+    set result [residue2::figures [model -shift {12 0.001 13 0.002}]]
+    list [near [dict get $result step_p1_input_mv] -1.0] \
+        [near [dict get $result step_m1_input_mv] 2.0] \
+        [near [dict get $result step_p1_mv] [expr {618.0 - 2.03}]]
+} -result {1 1 1}
+
 # --------------------------------------------------------------------------
 # Line fit
 # --------------------------------------------------------------------------
