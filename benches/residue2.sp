@@ -92,7 +92,8 @@ rinn  innsrc vinn 100
 * --------------------------------------------------------------------------
 
 * Loaded at edge 5 of the frame before stage 2 samples, as the controller
-* does; (force2, f2hi, f2lo) = (1,1,1) for +1, (1,0,1) for 0, (1,0,0) for -1
+* does. As (force2, f2hi, f2lo), +1 is (1,1,1), 0 is (1,0,1) and -1 is
+* (1,0,0).
 vforce2 force2 0 pwl(0 0 1455.05n 0 1455.15n {vddd} 1855.05n {vddd}
 + 1855.15n 0 1955.05n 0 1955.15n {vddd})
 vf2hi f2hi 0 pwl(0 0 1555.05n 0 1555.15n {vddd} 1655.05n {vddd} 1655.15n 0
@@ -110,7 +111,8 @@ vf2lo f2lo 0 pwl(0 0 1455.05n 0 1455.15n {vddd} 1655.05n {vddd} 1655.15n 0
 * next edge 0. The array therefore meets stage 2 with the previous
 * conversion on its top plates, and the references carry the code-dependent
 * kick of the return to midscale. Codes are the ideal ones for a gain of
-* 2.03 and a step of 0.618 V; frames before the first conversion repeat it.
+* 2.03 and a step of 0.618 V, and frames before the first conversion repeat
+* its code.
 * The SAR comparator is not clocked (sar_en low) to save run time, because
 * it is cut off from stage 2 whenever it would decide.
 vq9 q9 0 pwl(0 0 100n {vddd} 135.05n {vddd} 135.15n 0 205.05n 0
