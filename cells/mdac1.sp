@@ -87,9 +87,12 @@ xsbn x1n bbn trk trkb vdd vss bootstrap_switch
 xsfn x1n bfn trk trkb vdd vss bootstrap_switch
 
 * Top plates reset to vrefn: 0.78 V of gate drive at 1.08 V. Opened first,
-* so its charge injection does not depend on the input.
-xrtp gp rst vrefn vss sg13_lv_nmos w=2u l=0.13u
-xrtn gn rst vrefn vss sg13_lv_nmos w=2u l=0.13u
+* so its charge injection does not depend on the input. 10 um: the input step
+* at the start of tracking kicks the top plates by up to 0.2 V, and 2.5 kohm
+* against their 2.8 pF left 25 mV of it at the sample at ss_cold; 0.5 kohm
+* clears it within the 20 ns track.
+xrtp gp rst vrefn vss sg13_lv_nmos w=10u l=0.13u ng=2
+xrtn gn rst vrefn vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * --------------------------------------------------------------------------
 * Sub-DAC
