@@ -134,7 +134,10 @@ puts [format "cal_level_step_uv = %.2f" [expr {1e6 * [figures::largest $steps]}]
 # --------------------------------------------------------------------------
 
 # The controller runs in Icarus, so its power is OpenSTA's, from the netlist
-# that make synthesises and the activity that this run dumped.
+# that make synthesises and the activity that this run dumped. The kit has
+# Liberty only at its three PVT points, so each corner takes the one of its
+# process and supply: ss_cold reads the 125 C slow library and ff_hot the
+# -40 C fast one. The power row is bound at tt, which matches exactly.
 set corner_lib [dict create tt typ_1p20V_25C ss slow_1p08V_125C ff fast_1p32V_m40C]
 set env(CTRL_LIBERTY) [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
     sg13g2_stdcell_[dict get $corner_lib $env(SIGNOFF_PROCESS)].lib]

@@ -22,5 +22,13 @@ levels at ss_cold show the cause. The sampled input settles within 1 mV,
 but the step at the start of tracking kicks the summing nodes by about
 0.2 V, and the 2 um reset switches bring them back to vrefn with a time
 constant near 7 ns. At the end of the 20 ns of tracking gp and gn still
-lie 21 to 27 mV apart, and that difference is sampled. This failure is not
-fixed yet.
+lie 21 to 27 mV apart, and that difference is sampled.
+
+The reset switches are now 10 um wide in two fingers (0.5 kohm against the
+2.8 pF of a top plate), so the kick clears well within the track. With the
+equalisers of doc/notes/stage-memory.rst in place, the stage-1 residue lies
+0.035 mV from its segment lines at ss_cold with 0.065 mV of memory
+(``residue``, ss_cold, the committed circuit), against 64.5 and 107 mV
+before. Stage 2 alone shows 0.006 mV of deviation, 0.002 mV of memory and
+2.5 uV between its +1 and -1 steps at tt (``residue2``, tt), against 29.85 mV
+of memory and 8.2 mV of step asymmetry before.
