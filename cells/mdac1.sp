@@ -1,5 +1,5 @@
 * ==========================================================================
-* mdac1.sp  Stage 1: cal mux, sub-ADC, 1.5-bit MDAC
+* mdac1.sp  Stage 1: cal mux, sub-ADC, drivers and the drawn core
 * ==========================================================================
 
 * vinp vinn           converter inputs
@@ -67,32 +67,7 @@ xwxn x1n vss cparasitic c=25f
 xadc x1p x1n t75p t75n cmpck c1hi c1lo vdd vss subadc
 
 * --------------------------------------------------------------------------
-* Sampling network
-* --------------------------------------------------------------------------
-
-* Cs halves of 0.6 pF and Cf of two such units: sized for kT/C, and every
-* capacitor is a whole number of one unit for the common-centroid array.
-xcap  gp bap cap_cmim w=20u l=20u
-xcbp  gp bbp cap_cmim w=20u l=20u
-xcfp  gp bfp cap_cmim w=20u l=20u m=2
-xcan  gn ban cap_cmim w=20u l=20u
-xcbn  gn bbn cap_cmim w=20u l=20u
-xcfn  gn bfn cap_cmim w=20u l=20u m=2
-
-xsap x1p bap trk trkb vdd vss bootstrap_switch
-xsbp x1p bbp trk trkb vdd vss bootstrap_switch
-xsfp x1p bfp trk trkb vdd vss bootstrap_switch
-xsan x1n ban trk trkb vdd vss bootstrap_switch
-xsbn x1n bbn trk trkb vdd vss bootstrap_switch
-xsfn x1n bfn trk trkb vdd vss bootstrap_switch
-
-* Top plates reset to vrefn: 0.78 V of gate drive at 1.08 V. Opened first,
-* so its charge injection does not depend on the input.
-xrtp gp rst vrefn vss sg13_lv_nmos w=2u l=0.13u
-xrtn gn rst vrefn vss sg13_lv_nmos w=2u l=0.13u
-
-* --------------------------------------------------------------------------
-* Sub-DAC
+* Sub-DAC gate drivers
 * --------------------------------------------------------------------------
 
 * Half a follows d1lo and half b follows d1hi; a set bit puts the p half at
@@ -109,41 +84,13 @@ xgand gand dacb lob  vdd vss sg13g2_nor2_1
 xgbnu gbnu dac  hib  vdd vss sg13g2_nand2_1
 xgbnd gbnd dacb hib  vdd vss sg13g2_nor2_1
 
-* 1 kohm or less at ss_cold: the half settles in well under the 80 ns hold.
-xuap bap gapu vrefp vrefp sg13_lv_pmos w=4u l=0.13u
-xdap bap gapd vrefn vss   sg13_lv_nmos w=2u l=0.13u
-xubp bbp gbpu vrefp vrefp sg13_lv_pmos w=4u l=0.13u
-xdbp bbp gbpd vrefn vss   sg13_lv_nmos w=2u l=0.13u
-xuan ban ganu vrefp vrefp sg13_lv_pmos w=4u l=0.13u
-xdan ban gand vrefn vss   sg13_lv_nmos w=2u l=0.13u
-xubn bbn gbnu vrefp vrefp sg13_lv_pmos w=4u l=0.13u
-xdbn bbn gbnd vrefn vss   sg13_lv_nmos w=2u l=0.13u
-
 * --------------------------------------------------------------------------
-* Amplifier
+* Drawn core
 * --------------------------------------------------------------------------
 
-* Top plate p drives the inverting input, so Cf on the p side closes the
-* loop from outp and outp carries the p residue.
-xfbp outp bfp hld hldb vdd vss bootstrap_switch
-xfbn outn bfn hld hldb vdd vss bootstrap_switch
-
-xota gn gp outp outn cmc obias vdd vss ota1
-xcm  outp outn cmc vcm cmref trk hld vdd vss cmfb_sc
-
-* --------------------------------------------------------------------------
-* Wire loads
-* --------------------------------------------------------------------------
-
-xwgp gp vss cparasitic c=15f
-xwgn gn vss cparasitic c=15f
-xwop outp vss cparasitic c=20f
-xwon outn vss cparasitic c=20f
-xwbap bap vss cparasitic c=10f
-xwbbp bbp vss cparasitic c=10f
-xwbfp bfp vss cparasitic c=10f
-xwban ban vss cparasitic c=10f
-xwbbn bbn vss cparasitic c=10f
-xwbfn bfn vss cparasitic c=10f
+* The core brings out both sides of the OTA outputs and of cmc, so that a
+* bench can break either loop on the extracted core. They are joined here.
+xcore x1p x1n trk trkb hld hldb rst gapu gapd gbpu gbpd ganu gand gbnu gbnd
++ outp outn outp outn cmc cmc obias cmref vcm vrefp vrefn vdd vss mdac1_core
 
 .ends mdac1
