@@ -5,14 +5,16 @@
 SHELL     := /bin/bash
 BUILD     := build
 RTL_BUILD := $(BUILD)/rtl
+LAYOUT    := $(BUILD)/layout
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LIBERTY   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl synth test check demo signoff clean
+.PHONY: all rtl synth layout picture test check demo signoff clean
 
-all: rtl synth
+all: rtl synth layout
 
 # --------------------------------------------------------------------------
 # Logic
@@ -37,6 +39,25 @@ $(RTL_BUILD)/millrace_ctrl.stat: rtl/millrace_ctrl.sv
 	  tee -o $@ stat -liberty $(LIBERTY); write_verilog -noattr $(RTL_BUILD)/millrace_ctrl.v"
 
 # --------------------------------------------------------------------------
+# Layout
+# --------------------------------------------------------------------------
+
+layout: $(LAYOUT)/mdac1_core.gds
+
+# The switch is drawn from its schematic, so a change there redraws the core.
+$(LAYOUT)/mdac1_core.gds: layout/mdac1_core.tcl layout/extblock.py cells/bootstrap_switch.sp
+	mkdir -p $(LAYOUT)
+	rm -f $@
+	LAYOUT_OUT=$(LAYOUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac1_core.tcl \
+	  > $(LAYOUT)/magic.log 2>&1 < /dev/null
+	test -s $@ || { tail -20 $(LAYOUT)/magic.log; exit 1; }
+	klayout -zz -rd gds=$@ -rd areas=$(LAYOUT)/mdac1_core.extblock -r layout/extblock.py
+
+picture: $(LAYOUT)/mdac1_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/mdac1_core.png -rd width=800 -rd height=1000 \
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/snapshot.py
+
+# --------------------------------------------------------------------------
 # Tests and sign-off
 # --------------------------------------------------------------------------
 
@@ -44,8 +65,9 @@ test: rtl
 	tclsh tests/all.tcl
 	vvp -n $(RTL_BUILD)/ctrl_tb.vvp
 
-signoff: rtl
+signoff: rtl layout
 	signoff run signoff/millrace.toml
+	signoff run signoff/mdac1_core.toml
 
 check: test signoff
 

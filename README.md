@@ -77,7 +77,9 @@ On a machine with the tools listed below:
 | Yosys with read_slang | synthesis of the controller for its cell count and power |
 | OpenSTA | the controller's power |
 | Tcl 8.6 with tcllib | measurement code and its tests |
-| IHP SG13G2 PDK under `$PDK_ROOT` | models, sg13g2_stdcell |
+| Magic 8.3 | the stage-1 core's layout, from the kit's device generators |
+| KLayout | the implant block of the core's resistors, and its picture |
+| IHP SG13G2 PDK under `$PDK_ROOT` | models, sg13g2_stdcell, Magic and KLayout technology |
 
 ## Layout of the project
 
@@ -88,5 +90,6 @@ On a machine with the tools listed below:
 | `benches/` | ngspice decks |
 | `measure/` | Tcl measurement code: line fits, log reading, netlist comparison |
 | `tests/` | tcltest files, the controller testbench, `cases/` and `faults/` |
+| `layout/` | the Magic script of the stage-1 core and its KLayout helpers |
 | `signoff/` | the configuration, the copied lock and `pending` |
 | `doc/` | datasheet, design review and notes on each design failure |
