@@ -24,16 +24,19 @@ box 0 0 0 0
 # Geometry
 # --------------------------------------------------------------------------
 
-set track_pitch 0.7
-set device_gap  1.0
-set cap_gap     6.0
-set margin      1.0
+set track_pitch  0.7
+set device_gap   1.0
+set cap_gap      6.0
+set margin       1.0
+set shared_nets  {vdd vss vrefp vrefn vcm obias cmref cmc_out cmc_in trk trkb hld hldb rst}
 
 proc grid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
     box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
 }
@@ -127,7 +130,9 @@ proc place_item {item cx cy} {
                 guard 1 topc 1 botc 1 conn_gates 1 full_metal 1 \
                 viasrc 0 viadrn 0 viagate 0
             centre $name $cx $cy
-            set pitch [expr {$l + 0.38}]
+            # devices left of the centre line are wired as mirror images
+            set side [expr {$cx < -0.01 ? -1 : 1}]
+            set pitch [expr {$side * ($l + 0.38)}]
             set x0 [expr {$cx - $nf * $pitch / 2.0}]
             # strip vias move up on the narrowest devices, clear of the gate's
             set ys [expr {$cy + max(0.0, min(0.035, 0.3 - $w / 2.0))}]
@@ -143,7 +148,7 @@ proc place_item {item cx cy} {
             gate_pad $xg [expr {$cy + $w / 2.0 + 0.22}]
             narrow_via $xg $yg 0
             lappend terminals [list $gate $xg $yg down]
-            set xb [expr {$x0 - 0.51}]
+            set xb [expr {$x0 - $side * 0.51}]
             via 1 $xb $ys
             lappend terminals [list $body $xb $ys down]
         }
@@ -221,32 +226,35 @@ proc place_stdcell {item cx cy} {
 # Capacitors
 # --------------------------------------------------------------------------
 
-# Each unit brings its plates out on its right: the bottom plate on a Metal5
-# tab and the top plate on a TopMetal1 tab down to a Metal5 island, each to
-# a Metal4 stub that runs down the gap into the channel below. A unit in tier
-# t of a stacked group uses its own two places in the gap, so stubs from
-# higher tiers pass the lower units untouched. A dummy has its plates joined.
+# Each unit brings its plates out on its outer side, away from the centre
+# line: the bottom plate on a Metal5 tab and the top plate on a TopMetal1 tab
+# down to a Metal5 island, each to a Metal4 stub that runs down the gap into
+# the channel below. A unit in tier t of a stacked group uses its own two
+# places in the gap, so stubs from higher tiers pass the lower units
+# untouched. A dummy has its plates joined, and a dummy whose bottom names a
+# net is tied to it.
 proc place_cap {name w top bottom tier cx cy} {
+    set side [expr {$cx < -0.01 ? -1 : 1}]
     set half [expr {$w / 2.0 + 0.6}]
     box [grid $cx]um [grid $cy]um [grid $cx]um [grid $cy]um
     magic::gencell sg13g2::cap_cmim $name w $w l $w
     centre $name $cx $cy
-    set edge [expr {$cx + $half}]
-    set xt [expr {$edge + 1.2 + 2.4 * $tier}]
-    set xb [expr {$xt + 1.2}]
+    set edge [expr {$cx + $side * $half}]
+    set xt [expr {$edge + $side * (1.2 + 2.4 * $tier)}]
+    set xb [expr {$xt + $side * 1.2}]
     set yt [expr {$cy + $w / 4.0}]
     set yb [expr {$cy - $w / 4.0}]
-    rect metal6 [expr {$cx + $w / 2.0 - 2.5}] [expr {$yt - 0.9}] [expr {$xt + 0.9}] [expr {$yt + 0.9}]
-    rect metal5 [expr {$xt - 0.5}] [expr {$yt - 0.5}] [expr {$xt + 0.5}] [expr {$yt + 0.5}]
+    rect metal6 [expr {$cx + $side * ($w / 2.0 - 2.5)}] [expr {$yt - 0.9}] [expr {$xt + $side * 0.9}] [expr {$yt + 0.9}]
+    square metal5 $xt $yt 0.5
     square via5 $xt $yt 0.31
     if {$top eq "dummy"} {
-        rect metal5 [expr {$edge - 0.5}] [expr {$yt - 0.5}] $xt [expr {$yt + 0.5}]
+        rect metal5 [expr {$edge - $side * 0.5}] [expr {$yt - 0.5}] $xt [expr {$yt + 0.5}]
         if {$bottom eq "dummy"} {return {}}
         via 4 $xt $yt
         return [list [list $bottom $xt $yt down4]]
     }
     via 4 $xt $yt
-    rect metal5 [expr {$edge - 0.5}] [expr {$yb - 0.5}] [expr {$xb + 0.5}] [expr {$yb + 0.5}]
+    rect metal5 [expr {$edge - $side * 0.5}] [expr {$yb - 0.5}] [expr {$xb + $side * 0.5}] [expr {$yb + 0.5}]
     via 4 $xb $yb
     return [list [list $top $xt $yt down4] [list $bottom $xb $yb down4]]
 }
@@ -368,22 +376,47 @@ proc nets_of {terminals directions} {
     return $nets
 }
 
-# Each net's spine stands in the field on the side where most of its stubs
-# are, so the nets of the two halves of the differential path are mirrored.
-proc spine_x {net} {
-    if {![dict exists $::spine $net]} {
-        set side [expr {[dict get $::balance $net] < 0 ? -1 : 1}]
-        set count [llength [dict filter $::spine script {key value} {
-            expr {$value * $side > 0}
-        }]]
-        set offset [expr {$::half_width + 2.0 + $count / 2 * $::track_pitch}]
-        dict set ::spine $net [expr {$side * $offset}]
+# Each net's spine stands in the field on the side where its stubs are, so
+# the nets of the two halves of the differential path are mirrored. Supplies,
+# phases and bias have a spine in each field, with their tracks across the
+# whole core, so both fields are crossed alike.
+proc spine_side {net} {
+    if {$net in $::shared_nets} {return 0}
+    return [expr {[dict get $::balance $net] < 0 ? -1 : 1}]
+}
+
+# Mirror partners sort next to each other, outermost first
+proc mirror_order {nets} {
+    set keyed {}
+    foreach net $nets {
+        set balance [dict get $::balance $net]
+        lappend keyed [list $net [format %.1f [expr {-abs($balance)}]] [expr {$balance < 0}]]
     }
-    return [dict get $::spine $net]
+    return [lmap entry [lsort -real -index 1 [lsort -integer -index 2 $keyed]] {lindex $entry 0}]
+}
+
+proc allocate_spines {nets} {
+    foreach net [mirror_order $nets] {
+        if {[dict exists $::spine $net]} continue
+        set side [spine_side $net]
+        if {$side == 0} {
+            set index [expr {max($::slots(-1), $::slots(1))}]
+            set ::slots(-1) [expr {$index + 1}]
+            set ::slots(1) [expr {$index + 1}]
+            set sides {-1 1}
+        } else {
+            set index $::slots($side)
+            incr ::slots($side)
+            set sides [list $side]
+        }
+        dict set ::spine $net [lmap side $sides {
+            expr {$side * ($::half_width + 2.0 + $index * $::track_pitch)}
+        }]
+    }
 }
 
 # Tracks for the row below (up stubs) first, then for the row above. A track
-# runs from its outermost stub to its spine.
+# runs from its outermost stub to its spine, or from spine to spine.
 proc draw_channel {y below above} {
     set y [expr {$y + $::margin}]
     set stubs {}
@@ -393,12 +426,15 @@ proc draw_channel {y below above} {
     foreach terminal $above {
         if {[lindex $terminal 3] in {down down4}} {lappend stubs $terminal}
     }
+    set lower [mirror_order [nets_of $below up]]
+    set upper [mirror_order [nets_of $above {down down4}]]
+    allocate_spines [concat $lower $upper]
     set track {}
-    foreach net [nets_of $below up] {
+    foreach net $lower {
         dict set track up,$net $y
         set y [expr {$y + $::track_pitch}]
     }
-    foreach net [nets_of $above {down down4}] {
+    foreach net $upper {
         dict set track down,$net $y
         set y [expr {$y + $::track_pitch}]
     }
@@ -414,18 +450,23 @@ proc draw_channel {y below above} {
             vline metal2 $x $ys $yt
             via 2 $x $yt
         }
-        set xs [spine_x $net]
+        set xs [lindex [dict get $::spine $net] 0]
         if {![dict exists $reach $key] || abs($x - $xs) > abs([dict get $reach $key] - $xs)} {
             dict set reach $key $x
         }
     }
     dict for {key yt} $track {
         set net [lindex [split $key ,] 1]
-        set xs [spine_x $net]
-        set xe [dict get $reach $key]
+        set spines [dict get $::spine $net]
+        if {[llength $spines] == 2} {
+            lassign $spines xe xs
+        } else {
+            set xs [lindex $spines 0]
+            set xe [dict get $reach $key]
+        }
         set sign [expr {$xs > $xe ? 1 : -1}]
         hline metal3 $yt [expr {$xe - $sign * 0.15}] [expr {$xs + $sign * 0.15}]
-        via 3 $xs $yt
+        foreach x $spines {via 3 $x $yt}
         dict lappend ::spine_y $net $yt
     }
     return [expr {$y - $::track_pitch + $::margin + 0.3}]
@@ -441,6 +482,7 @@ proc build {ports} {
     set ::half_width 0
     set ::spine {}
     set ::spine_y {}
+    array set ::slots {-1 0 1 0}
     set y 0
     set below {}
     set channels {}
@@ -478,12 +520,14 @@ proc build {ports} {
     }
     set top [expr {max($top, $y) + 1.0}]
     dict for {net ys} $::spine_y {
-        set x [dict get $::spine $net]
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [tcl::mathfunc::max {*}$ys]
         if {$net in $ports} {set y2 $top}
-        vline metal4 $x [expr {$y1 - 0.15}] $y2 0.15
+        foreach x [dict get $::spine $net] {
+            vline metal4 $x [expr {$y1 - 0.15}] $y2 0.15
+        }
         if {$net in $ports} {
+            set x [lindex [dict get $::spine $net] end]
             box [grid [expr {$x - 0.15}]]um [grid [expr {$top - 0.6}]]um \
                 [grid [expr {$x + 0.15}]]um [grid $top]um
             label $net n metal4
@@ -630,9 +674,12 @@ set array [list \
 # Common-mode feedback
 # --------------------------------------------------------------------------
 
-# The replica stays next to the sense switches, and the inverters that
-# delay the output-side phases sit at the row's end.
+# The replica sits in the middle, and the inverters that delay the
+# output-side phases sit at the row's ends, one chain at each.
 set cmfb_devices [list \
+    [list xcm_i1 stdcell sg13g2_inv_1 trk      xcm_p1xb vdd vss] \
+    [list xcm_i2 stdcell sg13g2_inv_1 xcm_p1xb xcm_p1x  vdd vss] \
+    [list xcm_i3 stdcell sg13g2_inv_1 xcm_p1x  xcm_p1xc vdd vss] \
     [mos xcm_n1p sg13_lv_nmos 4  0.3 1 xcm_xp   xcm_p1x  sensep  vss] \
     [mos xcm_p1p sg13_lv_pmos 8  0.3 1 xcm_xp   xcm_p1xc sensep  vdd] \
     [mos xcm_n3p sg13_lv_nmos 4  0.3 1 xcm_xp   xcm_p2x  vcm     vss] \
@@ -646,12 +693,9 @@ set cmfb_devices [list \
     [mos xcm_n3n sg13_lv_nmos 4  0.3 1 xcm_xn   xcm_p2x  vcm     vss] \
     [mos xcm_p1n sg13_lv_pmos 8  0.3 1 xcm_xn   xcm_p1xc sensen  vdd] \
     [mos xcm_n1n sg13_lv_nmos 4  0.3 1 xcm_xn   xcm_p1x  sensen  vss] \
-    [list xcm_i1 stdcell sg13g2_inv_1 trk      xcm_p1xb vdd vss] \
-    [list xcm_i2 stdcell sg13g2_inv_1 xcm_p1xb xcm_p1x  vdd vss] \
-    [list xcm_i3 stdcell sg13g2_inv_1 xcm_p1x  xcm_p1xc vdd vss] \
-    [list xcm_i4 stdcell sg13g2_inv_1 hld      xcm_p2xb vdd vss] \
+    [list xcm_i6 stdcell sg13g2_inv_1 xcm_p2x  xcm_p2xc vdd vss] \
     [list xcm_i5 stdcell sg13g2_inv_1 xcm_p2xb xcm_p2x  vdd vss] \
-    [list xcm_i6 stdcell sg13g2_inv_1 xcm_p2x  xcm_p2xc vdd vss]]
+    [list xcm_i4 stdcell sg13g2_inv_1 hld      xcm_p2xb vdd vss]]
 
 set cmfb_caps [list \
     [list xcm_csp 22.4 xcm_yp  xcm_xp] \
@@ -764,20 +808,23 @@ set subdac [list \
 # ==========================================================================
 
 # The p and n switch of a pair share a row in mirror order, and the boost
-# capacitors form one group
-set switch_caps {}
+# capacitors form one group, p on the left and n mirrored on the right
+set caps_p {}
+set caps_n {}
 set pair {}
 foreach {instance nets} $switches {
     lassign [switch_items $instance $nets] items caps
-    lappend switch_caps {*}$caps
     if {$pair eq ""} {
         set pair $items
+        lappend caps_p {*}$caps
     } else {
         device_row [concat $pair [lreverse $items]]
         set pair {}
+        lappend caps_n {*}$caps
     }
 }
-cap_group  [list [lrange $switch_caps 0 3] [lrange $switch_caps 4 7]]
+cap_group [list [concat [lrange $caps_p 0 1] [lreverse [lrange $caps_n 0 1]]] \
+                [concat [lrange $caps_p 2 3] [lreverse [lrange $caps_n 2 3]]]]
 device_row $subdac
 device_row $cmfb_devices
 cap_group  [list $cmfb_caps]
