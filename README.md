@@ -78,7 +78,7 @@ On a machine with the tools listed below:
 | OpenSTA | the controller's power |
 | Tcl 8.6 with tcllib | measurement code and its tests |
 | Magic 8.3 | the stage-1 core's layout, from the kit's device generators |
-| KLayout | the implant block of the core's resistors, and its picture |
+| KLayout 0.30 | the implant block of the core's resistors, and its picture |
 | IHP SG13G2 PDK under `$PDK_ROOT` | models, sg13g2_stdcell, Magic and KLayout technology |
 
 ## Layout of the project
