@@ -7,6 +7,18 @@ millrace-adc residue: stage 1 at 31 levels, stage 2 as its load
 .include ../cells/mdac2.sp
 .include ../cells/sar.sp
 
+* Leaf cells for a configuration that lists only the drawn core; where a
+* configuration lists a cell, its own netlist replaces these.
+.include ../cells/bootstrap_switch.sp
+.include ../cells/cmfb_sc.sp
+.include ../cells/ota2.sp
+.include ../cells/comparator.sp
+.include ../cells/subadc.sp
+.include ../cells/sar_dac.sp
+.include ../cells/ladder.sp
+.include ../cells/bias.sp
+.include ../cells/phase_gen.sp
+
 * --------------------------------------------------------------------------
 * Supplies, references, bias
 * --------------------------------------------------------------------------
