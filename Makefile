@@ -10,9 +10,11 @@ MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LIBERTY   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl synth layout picture test check demo signoff clean
+.PHONY: all rtl synth layout lvs picture test check demo converter mismatch crossings signoff clean
 
 all: rtl synth layout
 
@@ -42,7 +44,17 @@ $(RTL_BUILD)/millrace_ctrl.stat: rtl/millrace_ctrl.sv
 # Layout
 # --------------------------------------------------------------------------
 
-layout: $(LAYOUT)/mdac1_core.gds
+LVS       := $(BUILD)/lvs
+LVS_CELLS := mdac1_core ota1 cmfb_sc bootstrap_switch
+
+layout: $(LAYOUT)/mdac1_core.gds lvs
+
+# LVS schematics without the estimated wire loads, which the drawing replaces
+lvs: $(LVS_CELLS:%=$(LVS)/%.sp)
+
+$(LVS)/%.sp: cells/%.sp
+	mkdir -p $(LVS)
+	sed -E '/^[Xx][^[:space:]]*([[:space:]]+[^[:space:]]+){2}[[:space:]]+cparasitic([[:space:]]|$$)/d' $< > $@
 
 # The switch is drawn from its schematic, so a change there redraws the core.
 $(LAYOUT)/mdac1_core.gds: layout/mdac1_core.tcl layout/extblock.py cells/bootstrap_switch.sp
@@ -66,13 +78,28 @@ test: rtl
 	vvp -n $(RTL_BUILD)/ctrl_tb.vvp
 
 signoff: rtl layout
-	signoff run signoff/millrace.toml
-	signoff run signoff/mdac1_core.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
+# one calibration and three codes at tt; make converter runs the whole bench
 demo: rtl
-	signoff sim signoff/millrace.toml converter --corner tt --out $(BUILD)/demo
+	signoff sim signoff/millrace.toml demo --corner tt --out $(BUILD)/demo
+
+# --------------------------------------------------------------------------
+# Runs outside CI
+# --------------------------------------------------------------------------
+
+converter: rtl
+	signoff sim signoff/millrace.toml converter --corner tt --out $(BUILD)/converter
+
+# three fixed mismatch seeds of the whole converter at tt
+mismatch: rtl
+	signoff sim signoff/millrace.toml converter --corner tt --samples 3 --out $(BUILD)/mismatch
+
+# block benches at the corner crossings
+crossings:
+	tclsh benches/crossings.tcl $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

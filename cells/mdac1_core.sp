@@ -31,9 +31,12 @@ xsbn inn bbn trk trkb vdd vss bootstrap_switch
 xsfn inn bfn trk trkb vdd vss bootstrap_switch
 
 * Top plates reset to vrefn: 0.78 V of gate drive at 1.08 V. Opened first,
-* so its charge injection does not depend on the input.
-xrtp gp rst vrefn vss sg13_lv_nmos w=2u l=0.13u
-xrtn gn rst vrefn vss sg13_lv_nmos w=2u l=0.13u
+* so its charge injection does not depend on the input. 10 um: the input step
+* at the start of tracking kicks the top plates by up to 0.2 V, and 2.5 kohm
+* against their 2.8 pF left 25 mV of it at the sample at ss_cold; 0.5 kohm
+* clears it within the 20 ns track.
+xrtp gp rst vrefn vss sg13_lv_nmos w=10u l=0.13u ng=2
+xrtn gn rst vrefn vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * --------------------------------------------------------------------------
 * Sub-DAC switches
@@ -58,7 +61,11 @@ xdbn bbn gbnd vrefn vss   sg13_lv_nmos w=2u l=0.13u
 xfbp sensep bfp hld hldb vdd vss bootstrap_switch
 xfbn sensen bfn hld hldb vdd vss bootstrap_switch
 
-xota gn gp outp outn cmc_in obias vdd vss ota1
+* Outputs shorted and the first stage equalised while tracking, so every
+* hold starts from the same state whatever the previous residue was.
+xsh outp outn trk trkb vdd vss bootstrap_switch
+
+xota gn gp outp outn cmc_in obias trk vdd vss ota1
 xcm  sensep sensen cmc_out vcm cmref trk hld vdd vss cmfb_sc
 
 * --------------------------------------------------------------------------

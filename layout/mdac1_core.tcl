@@ -72,6 +72,24 @@ proc narrow_via {x y {metal1 1}} {
     square via1 $x $y 0.1
 }
 
+# A single finger narrower than 0.4 um leaves too little height between its
+# gate contact rows for a Via1 pad, so each strip gets a low pad reaching
+# further out than in, the gate pad is narrow, and the body via moves up the
+# guard ring, clear of the pads' corners.
+proc low_via {x y outward} {
+    set outer [expr {$x + $outward * 0.25}]
+    set inner [expr {$x - $outward * 0.2}]
+    rect metal1 $inner [expr {$y - 0.11}] $outer [expr {$y + 0.11}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    square via1 $x $y 0.1
+}
+
+proc low_gate_via {x y} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    square via1 $x $y 0.1
+}
+
 # Metal1 over a gate contact, enough for the minimum area
 proc gate_pad {x y} {
     rect metal1 [expr {$x - 0.22}] [expr {$y - 0.105}] [expr {$x + 0.22}] [expr {$y + 0.105}]
@@ -136,21 +154,36 @@ proc place_item {item cx cy} {
             set x0 [expr {$cx - $nf * $pitch / 2.0}]
             # strip vias move up on the narrowest devices, clear of the gate's
             set ys [expr {$cy + max(0.0, min(0.035, 0.3 - $w / 2.0))}]
+            set low [expr {$w < 0.4 && $nf == 1}]
+            if {$low} {set ys $cy}
             for {set k 0} {$k <= $nf} {incr k} {
                 set net [expr {$k % 2 ? $source : $drain}]
                 set xs [expr {$x0 + $k * $pitch}]
-                narrow_via $xs $ys
+                if {$low} {
+                    low_via $xs $ys [expr {$xs < $cx ? -1 : 1}]
+                } else {
+                    narrow_via $xs $ys
+                }
                 lappend terminals [list $net $xs $ys up]
             }
             set xg [expr {$x0 + $pitch / 2.0}]
             set yg [expr {$cy - $w / 2.0 - 0.22}]
-            gate_pad $xg $yg
-            gate_pad $xg [expr {$cy + $w / 2.0 + 0.22}]
-            narrow_via $xg $yg 0
+            if {$low} {
+                low_gate_via $xg $yg
+            } else {
+                gate_pad $xg $yg
+                gate_pad $xg [expr {$cy + $w / 2.0 + 0.22}]
+                narrow_via $xg $yg 0
+            }
             lappend terminals [list $gate $xg $yg down]
             set xb [expr {$x0 - $side * 0.51}]
-            via 1 $xb $ys
-            lappend terminals [list $body $xb $ys down]
+            set yb [expr {$low ? $cy + 0.45 : $ys}]
+            via 1 $xb $yb
+            if {$low} {
+                # filled up to the ring's top side, which would leave a notch
+                rect metal1 [expr {$xb - 0.15}] $yb [expr {$xb + 0.15}] [expr {$cy + $w / 2.0 + 0.6}]
+            }
+            lappend terminals [list $body $xb $yb down]
         }
         rppd {
             # no guard ring, which would sit closer to the implant block
@@ -326,8 +359,9 @@ proc place_row {row y} {
             set tallest [expr {max($tallest, [lindex $unit 1] + 1.2)}]
             set width [expr {$width + [lindex $unit 1] + 1.2 + $::cap_gap}]
         }
+        # the last unit's gap is not part of the line, which is centred
         set cy [expr {$yline + $tallest / 2.0}]
-        set x [expr {-$width / 2.0}]
+        set x [expr {-($width - $::cap_gap) / 2.0}]
         set live 0
         set centres {}
         foreach unit $line {
@@ -341,7 +375,7 @@ proc place_row {row y} {
         }
         join_dummies $previous $centres
         set previous $centres
-        set ::half_width [expr {max($::half_width, $width / 2.0)}]
+        set ::half_width [expr {max($::half_width, ($width + $::cap_gap) / 2.0)}]
         incr tier $live
         set yline [expr {$yline + $tallest + $::cap_gap}]
     }
@@ -598,6 +632,8 @@ proc pair_rows {name_a name_b model w l units fingers nets_a nets_b} {
 # OTA1
 # --------------------------------------------------------------------------
 
+# The equaliser is drawn as three fingers, so that o1a and o1b each take two
+# of its strips and load the first stage alike.
 set ota_nmos [list \
     [mos xota_mda  sg13_lv_nmos 20  0.5 20 xota_da   xota_o1a vss      vss] \
     [mos xota_mka  sg13_lv_nmos 40  0.3 10 outp      xota_vc2 xota_da  vss] \
@@ -606,6 +642,7 @@ set ota_nmos [list \
     [mos xota_mxa  sg13_lv_nmos 1.5 0.5 1  xota_dx   xota_o1a vss      vss] \
     [mos xota_mvc  sg13_lv_nmos 0.5 2   1  xota_vc2  xota_vc2 vss      vss] \
     [mos xota_mkx  sg13_lv_nmos 5   0.3 1  xota_y    xota_vc2 xota_dx  vss] \
+    [mos xota_me   sg13_lv_nmos 12  0.5 3  xota_o1a  trk      xota_o1b vss] \
     [mos xota_mnwc sg13_lv_nmos 5   0.3 1  xota_w    xota_vc2 xota_lw  vss] \
     [mos xota_mnw  sg13_lv_nmos 4   1   1  xota_lw   xota_w   vss      vss] \
     [mos xota_mxb  sg13_lv_nmos 1.5 0.5 1  xota_dx   xota_o1b vss      vss] \
@@ -783,6 +820,7 @@ set switches {
     xfbp {sensep bfp hld hldb vdd vss}
     xfbn {sensen bfn hld hldb vdd vss}
 }
+set short_switch {xsh {outp outn trk trkb vdd vss}}
 
 # --------------------------------------------------------------------------
 # Top-plate reset and sub-DAC switches
@@ -790,8 +828,8 @@ set switches {
 
 # The reset switches sit next to the array, to keep the summing nodes short.
 set reset [list \
-    [mos xrtp sg13_lv_nmos 2 0.13 1 gp  rst  vrefn vss] \
-    [mos xrtn sg13_lv_nmos 2 0.13 1 gn  rst  vrefn vss]]
+    [mos xrtp sg13_lv_nmos 10 0.13 2 gp rst vrefn vss] \
+    [mos xrtn sg13_lv_nmos 10 0.13 2 gn rst vrefn vss]]
 
 set subdac [list \
     [mos xuap sg13_lv_pmos 4 0.13 1 bap gapu vrefp vrefp] \
@@ -825,6 +863,12 @@ foreach {instance nets} $switches {
 }
 cap_group [list [concat [lrange $caps_p 0 1] [lreverse [lrange $caps_n 0 1]]] \
                 [concat [lrange $caps_p 2 3] [lreverse [lrange $caps_n 2 3]]]]
+
+# The output short is centred on a row of its own, and its boost capacitor
+# forms a group of its own, so that no stub of the group above crosses it.
+lassign [switch_items {*}$short_switch] short_items short_caps
+device_row $short_items
+cap_group  [list $short_caps]
 device_row $subdac
 device_row $cmfb_devices
 cap_group  [list $cmfb_caps]
