@@ -863,15 +863,16 @@ foreach {instance nets} $switches {
 }
 cap_group [list [concat [lrange $caps_p 0 1] [lreverse [lrange $caps_n 0 1]]] \
                 [concat [lrange $caps_p 2 3] [lreverse [lrange $caps_n 2 3]]]]
-
-# The output short is centred on a row of its own, and its boost capacitor
-# forms a group of its own, so that no stub of the group above crosses it.
-lassign [switch_items {*}$short_switch] short_items short_caps
-device_row $short_items
-cap_group  [list $short_caps]
 device_row $subdac
 device_row $cmfb_devices
 cap_group  [list $cmfb_caps]
+
+# The output short sits on a row of its own under the Miller capacitors, so
+# the output spines stay clear of the switch rows below. Its boost capacitor
+# forms a group of its own, which no stub of another group crosses.
+lassign [switch_items {*}$short_switch] short_items short_caps
+cap_group  [list $short_caps]
+device_row $short_items
 cap_group  [list [lrange $miller 0 3] [lrange $miller 4 7]]
 device_row $ota_nmos
 device_row $ota_pmos
