@@ -8,13 +8,16 @@ Drawn stage-1 core
 1 Design
 --------
 
-``mdac1_core`` is the drawn part of stage 1: OTA1 with its switched-capacitor
-CMFB, the cap_cmim sampling and feedback array, the eight bootstrapped
-sampling and feedback switches, the top-plate reset switches and the sub-DAC
-switches. ``mdac1`` keeps the cal mux, sub-ADC1, the phase drivers and the
-sub-DAC gate drivers around it. The schematic is ``cells/mdac1_core.sp``,
-and ``make layout`` draws ``build/layout/mdac1_core.gds`` with
-``layout/mdac1_core.tcl`` in Magic from the kit's device generators.
+``mdac1_core`` is the drawn part of stage 1. It holds OTA1 with its
+first-stage equaliser, the switched-capacitor CMFB, the cap_cmim sampling
+and feedback array, the six bootstrapped sampling switches, the two
+bootstrapped feedback switches, the bootstrapped output short, the two
+top-plate reset switches and the eight sub-DAC switches. ``mdac1`` keeps the
+cal mux, sub-ADC1, the phase drivers and the sub-DAC gate drivers around it.
+The schematic is ``cells/mdac1_core.sp``, and ``make layout`` draws
+``build/layout/mdac1_core.gds`` with ``layout/mdac1_core.tcl`` in Magic from
+the kit's device generators. Every device inside the core has the size that
+the schematic gives it.
 
 2 Pins
 ------
@@ -35,7 +38,7 @@ testbench can break OTA1's loop or the CM loop on the extracted core.
    * - gapu, gapd, gbpu, gbpd, ganu, gand, gbnu, gbnd
      - sub-DAC switch gates, p and n side, halves a and b, up and down
    * - outp, outn
-     - OTA1 outputs, the residue
+     - OTA1 outputs and the output short, the residue
    * - sensep, sensen
      - feedback switches and CMFB sense, joined to outp, outn in ``mdac1``
    * - cmc_out, cmc_in
@@ -53,14 +56,15 @@ testbench can break OTA1's loop or the CM loop on the extracted core.
 .. image:: mdac1_core.png
    :width: 400
 
-Devices sit in rows, from the bottom: four rows of bootstrapped switches
-with their boost capacitors, the sub-DAC switches, the CMFB with its
-capacitors, OTA1's Miller capacitors and devices, its input pair, the reset
-switches and the array. Every terminal leaves its device on a Metal2 stub
-(Metal4 below a capacitor) into the channel under or over its row, each net
-has one Metal3 track in a channel, and each track ends on the net's Metal4
-spine in the left or right field. Rows are centred and drawn in mirror
-order, and devices left of the centre are wired as mirror images.
+Devices sit in rows. From the bottom, these are four rows of sampling and
+feedback switches with their boost capacitors, the sub-DAC switches, the
+CMFB with its capacitors, the output short with its boost capacitor, OTA1's
+Miller capacitors and devices, its input pair, the reset switches and the
+array. Every terminal leaves its device on a Metal2 stub (Metal4 below a
+capacitor) into the channel under or over its row. Each net has one Metal3
+track in a channel, and each track ends on the net's Metal4 spine in the
+left or right field. Rows and lines of capacitors are centred and drawn in
+mirror order, and devices left of the centre are wired as mirror images.
 
 The sampling and feedback array is made of 20 um units in four columns and
 two rows inside a ring of 16 dummies tied to vss. Each Cf takes two
@@ -69,3 +73,100 @@ single Cs half of one side is point-symmetric to the same half of the other
 side. OTA1's input pair is drawn as twelve fingers of 12.5 um per device
 (fifteen of 10 um in the schematic) in six two-finger units, placed as a
 two-row checkerboard with one common centroid.
+
+The first-stage equaliser stands at the centre of OTA1's NMOS row as three
+fingers of 4 um, so o1a and o1b each take two of its strips. The output
+short is the only switch on its row, centred under the Miller capacitors.
+Each reset switch is two fingers of 5 um beside the array.
+
+4 Verification
+--------------
+
+The core's own configuration, ``signoff/mdac1_core.toml``, runs the kit's
+KLayout DRC deck, LVS against the schematic and the residue testbench on
+the extracted core at tt, ss_cold and ff_hot. The schematics carry estimated
+wire loads for the schematic benches, and LVS refuses those, so
+``make layout`` also writes copies without them under ``build/lvs/``, which
+LVS compares with the layout. The residue testbench takes the core from its
+extracted netlist and every other block from its schematic.
+
+The drawing gives the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, KLayout deck
+     - 0 errors
+   * - LVS
+     - match
+   * - Area
+     - 275.8 x 630.1 um (0.174 mm2)
+   * - Extracted wiring capacitance
+     - 7.10 pF
+
+Extraction gives the capacitance below on the nets of the differential
+path, each summed over every coupling of the net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net, p side
+     - fF
+     - Net, n side
+     - fF
+   * - gp
+     - 147.6
+     - gn
+     - 174.0
+   * - outp
+     - 216.3
+     - outn
+     - 215.1
+   * - xota_o1a
+     - 165.2
+     - xota_o1b
+     - 161.4
+   * - bap
+     - 164.4
+     - ban
+     - 172.2
+   * - bbp
+     - 116.0
+     - bbn
+     - 114.9
+   * - bfp
+     - 145.6
+     - bfn
+     - 144.5
+   * - sensep
+     - 144.8
+     - sensen
+     - 142.1
+
+The summing nodes differ by 26 fF. The n side couples more to vdd, vrefn
+and the input pair's tail, where its tracks lie next to theirs in the
+channels around the input pair and the reset switches. This is 1 % of the
+2.4 pF on each summing node, and it changes the gain of the two halves, not
+their linearity.
+
+The residue row is run by ``signoff sim`` on the extracted core, one corner
+at a time. The table gives the largest deviation of the residue from its
+line in a sub-DAC segment, against the limit of 2 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Deviation (mV)
+     - ngspice time (min)
+   * - tt
+     - RESULT_TT
+     - TIME_TT
+   * - ss_cold
+     - RESULT_SS
+     - TIME_SS
+   * - ff_hot
+     - RESULT_FF
+     - TIME_FF

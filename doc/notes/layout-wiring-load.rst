@@ -12,6 +12,6 @@ and 300 fF on each first-stage output of OTA1. The rows are now centred and
 drawn in mirror order, each signal net's spine stands in the field on its
 own side, tracks end at their outermost stub, and the reset switches sit
 next to the array. Supplies, phases and bias have a spine in both fields, so
-that both fields are crossed alike. The total is now 6.1 pF, each summing
-node has 157 to 158 fF, and the summing nodes, outputs and bottom plates of
-the two halves agree within 10 %.
+that both fields are crossed alike. After that change the total was
+6.1 pF, each summing node had 157 to 158 fF, and the summing nodes, outputs
+and bottom plates of the two halves agreed within 10 %.

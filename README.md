@@ -64,7 +64,8 @@ On a machine with the tools listed below:
     make crossings      # block benches at the corner crossings, outside CI
 
 `make check` runs the tcltest files, the controller testbench in Icarus and
-`signoff run signoff/millrace.toml`. Only a last line of `SIGNOFF PASS` from
+`signoff run` on each configuration in `signoff/`, the converter's
+(`millrace.toml`) and the drawn stage-1 core's (`mdac1_core.toml`). Only a last line of `SIGNOFF PASS` from
 `signoff` is signed off; `SIGNOFF OPEN` means that every failure is listed in
 `signoff/pending`, which `.ci/run` prints.
 
