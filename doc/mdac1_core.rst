@@ -151,22 +151,36 @@ channels around the input pair and the reset switches. This is 1 % of the
 2.4 pF on each summing node, and it changes the gain of the two halves, not
 their linearity.
 
-The residue row is run by ``signoff sim`` on the extracted core, one corner
-at a time. The table gives the largest deviation of the residue from its
-line in a sub-DAC segment, against the limit of 2 mV.
+The residue testbench was run by ``signoff sim`` on the extracted core, one
+corner at a time, on a machine shared with six other simulations. The table
+gives the largest deviation of the residue from its line in a sub-DAC
+segment, against the limit of 2 mV, and the cost of each run as ngspice
+counts it.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Deviation (mV)
-     - ngspice time (min)
+     - Accepted timepoints
+     - Iterations
+     - ngspice time (s)
    * - tt
-     - RESULT_TT
-     - TIME_TT
+     - 0.0097
+     - 20,818
+     - 102,461
+     - 1,641
    * - ss_cold
-     - RESULT_SS
-     - TIME_SS
+     - 0.1402
+     - 20,960
+     - 107,731
+     - 1,490
    * - ff_hot
-     - RESULT_FF
-     - TIME_FF
+     - 0.0115
+     - 20,733
+     - 97,726
+     - 1,365
+
+The row is met at every corner. The worst deviation is at ss_cold, in the
+middle segment, where the level taken after +0.5 V and the one taken after
+-0.5 V differ by 0.25 mV.
