@@ -64,7 +64,8 @@ On a machine with the tools listed below:
     make crossings      # block benches at the corner crossings, outside CI
 
 `make check` runs the tcltest files, the controller testbench in Icarus and
-`signoff run signoff/millrace.toml`. Only a last line of `SIGNOFF PASS` from
+`signoff run` on each configuration in `signoff/`, the converter's
+(`millrace.toml`) and the drawn stage-1 core's (`mdac1_core.toml`). Only a last line of `SIGNOFF PASS` from
 `signoff` is signed off; `SIGNOFF OPEN` means that every failure is listed in
 `signoff/pending`, which `.ci/run` prints.
 
@@ -78,7 +79,9 @@ On a machine with the tools listed below:
 | Yosys with read_slang | synthesis of the controller for its cell count and power |
 | OpenSTA | the controller's power |
 | Tcl 8.6 with tcllib | measurement code and its tests |
-| IHP SG13G2 PDK under `$PDK_ROOT` | models, sg13g2_stdcell |
+| Magic 8.3 | the stage-1 core's layout, from the kit's device generators |
+| KLayout 0.30 | the implant block of the core's resistors, and its picture |
+| IHP SG13G2 PDK under `$PDK_ROOT` | models, sg13g2_stdcell, Magic and KLayout technology |
 
 ## Layout of the project
 
@@ -89,5 +92,6 @@ On a machine with the tools listed below:
 | `benches/` | ngspice decks |
 | `measure/` | Tcl measurement code: line fits, log reading, netlist comparison |
 | `tests/` | tcltest files, the controller testbench, `cases/` and `faults/` |
+| `layout/` | the Magic script of the stage-1 core and its KLayout helpers |
 | `signoff/` | the configuration, the copied lock and `pending` |
 | `doc/` | datasheet, design review and notes on each design failure |
