@@ -95,18 +95,19 @@ on the stage-1 input, the stage under measurement is forced to adjacent codes
 through the same latch and gate as a live decision, and the SAR adds a half-
 and a quarter-LSB decision. Stage 2 is measured at +-75 mV with stage 1 held
 at code 0, then stage 1 at +-150 mV with stage 2 live and corrected.
-``cal_done`` rises 2375 ns after the start of a run whose reset is released
-at 300 ns.
+``cal_done`` rises 2175 ns after the start of a run whose reset is released
+at 100 ns.
 
 4 Performance
 -------------
 
 The table gives the whole converter's figures from the ``converter`` bench
-(transistors, controller co-simulated in Icarus) at each corner. The
-linearity figure is the largest distance of the twelve DC levels' codes from
-their fitted line after calibration. Power is that of every bench source over
-eleven whole conversions plus the controller's power from OpenSTA with the
-run's own activity.
+(transistors, controller co-simulated in Icarus) at each corner, one run a
+corner of the committed circuit at reltol 3e-4. The linearity figure is the
+largest distance of the twelve DC levels' codes from their fitted line after
+calibration. Power is that of every bench source over eleven whole
+conversions plus the controller's power from OpenSTA with the run's own
+activity.
 
 .. list-table::
    :header-rows: 1
@@ -118,59 +119,87 @@ run's own activity.
      - ff_hot
    * - DC linearity (LSB)
      - 2 at tt, 3 at every corner
-     - 4.30
-     - 8.93
-     - 2.10
+     - 0.73
+     - 1.20
+     - 0.59
    * - Power (mW)
      - 4 at tt
-     - 2.35
+     - 2.36
      - 1.94
-     - 2.79
+     - 2.81
    * - of which the controller, OpenSTA (mW)
      -
      - 0.97
      - 0.79
-     - 1.17
+     - 1.18
    * - Weight w1_hi / w1_lo (LSB)
      -
-     - 261.50 / 261.75
-     - 253.00 / 254.75
-     - 264.75 / 264.75
+     - 270.25 / 270.25
+     - 267.25 / 267.50
+     - 271.50 / 271.50
    * - Weight w2_hi / w2_lo (LSB)
      -
-     - 133.00 / 138.00
-     - 127.00 / 139.75
-     - 134.75 / 137.50
+     - 137.25 / 137.50
+     - 136.00 / 136.00
+     - 138.00 / 138.00
    * - Code span, 255 plus the four weights
      - 1030 (design review)
-     - 1049.25
-     - 1029.50
-     - 1056.75
-   * - Gain error from the line fit (%)
-     -
-     - +3.8
-     - +0.6
-     - +5.0
+     - 1070.25
+     - 1061.75
+     - 1074.00
+   * - Slope of the fitted line (codes per ideal LSB)
+     - 1.00 to 1.02 (project)
+     - 1.066
+     - 1.053
+     - 1.072
+   * - Offset of the fitted line (LSB)
+     - +-4 (project)
+     - -0.33
+     - -0.58
+     - -0.17
    * - Smallest non-overlap gap in a normal frame (ps)
      - 300
-     - 437.8
-     - 537.9
-     - 383.4
+     - 446.5
+     - 545.8
+     - 385.9
+   * - Smallest gap at the switches' own gates (ps)
+     - 300
+     - 446.6
+     - 599.7
+     - 361.1
+   * - SAR sample to first decision (ns)
+     - 4 (design review)
+     - 4.60
+     - 4.41
+     - 4.67
+   * - Calibration level, largest change within a pair (uV)
+     - 117 (a tenth of an LSB)
+     - 1.00
+     - 13.2
+     - 0.22
 
-Both linearity rows are missed, and ``signoff/pending`` carries them with
-these figures. The code span at ss_cold is 0.5 below the 1030 that the design
-review set, and the gain error (+0.6 to +5.0 %) exceeds the plan's 0 to +2 %
-at tt and ff_hot, because the SAR's top-plate parasitics shrink its LSB by
-about 4.5 % (``sar``, tt). The stage-1 residue lies within 0.32 mV of its segment lines
-at tt, 1.53 mV at ss_cold and 0.31 mV at ff_hot (``residue``), and the SAR
-alone lies within 0.37 LSB of its line at tt (``sar``), so the cause is
-sought in stage 2 (doc/notes/converter-linearity.rst).
+Both linearity rows are met at every corner. The slope misses the project's
+row, because the SAR's top-plate parasitics shrink its LSB by about 4.5 %
+on top of stage 2's 1.5 % gain surplus, and it stands in ``signoff/pending``
+(doc/notes/converter-linearity.rst). The controller's Liberty is the kit's
+at the corner's process and supply. The kit has no library at -40 C for the
+slow process or at 85 C for the fast one, so ss_cold reads the 125 C slow
+library and ff_hot the -40 C fast one, and only the tt power, which the row
+binds, is taken at its own temperature.
 
+The stage-1 residue lies within 0.004 mV of its segment lines at tt, 0.035
+mV at ss_cold and 0.005 mV at ff_hot, and moves by at most 0.065 mV with the
+previous level (``residue``). Stage 2 alone lies within 0.006 mV of its
+lines at tt, with 0.002 mV of memory and +1 and -1 steps 2.5 uV apart
+(``residue2``, tt).
 
 5 Blocks
 --------
 
-The figures of each block come from its own bench at tt, ss_cold and ff_hot.
+The figures of each block come from its own bench at tt, ss_cold and
+ff_hot, one run each of the committed circuit, except the threshold errors,
+which come from a run before the OTAs' equalisers were added (the sub-ADC
+and ladder did not change).
 
 The table gives each block's budget from the design plan and the figure that
 its bench printed at tt, ss_cold and ff_hot (schematic view).
@@ -254,21 +283,21 @@ its bench printed at tt, ss_cold and ff_hot (schematic view).
    * - OTA1 settling to 0.05 % in the hold configuration (ns)
      - 70
      - ``ota``
-     - 38.9
-     - 61.5
-     - 36.9
+     - 34.6
+     - 39.5
+     - 39.0
    * - OTA2 settling to 0.2 % in the hold configuration (ns)
      - 17
      - ``ota``
-     - 12.4
-     - 10.9
-     - 13.2
+     - 12.8
+     - 11.3
+     - 13.4
    * - OTA1 / OTA2 power (uW)
      - 500 / 700
      - ``ota``
-     - 465 / 564
-     - 367 / 455
-     - 560 / 670
+     - 460 / 569
+     - 368 / 467
+     - 550 / 666
    * - Ladder power (uW)
      - 150
      - ``thresholds``
@@ -289,7 +318,8 @@ its bench printed at tt, ss_cold and ff_hot (schematic view).
      - 1.66
 
 The comparator's power and its noise estimate at ff_hot exceed their
-budgets, and so do the ladder's power and OTA1's power at ff_hot. The
+budgets, and so do the ladder's power and OTA1's power at ff_hot (550 uW
+against 500 uW). The
 bootstrapped switch exceeds vdd by up to 82 mV (ss_cold) for at most 0.56 ns
 at clock and input edges, where the clock line itself overshoots vdd by up to
 49 mV, and its boosted gate and top plate reach 2.40 V to the substrate at
@@ -299,42 +329,76 @@ ff_hot (doc/notes/switch-overstress.rst). These stay open items.
 6 Run times
 -----------
 
-The converter bench is the longest run. Its times below are wall-clock
-times of one ngspice thread with KLU while four to six other runs shared the
-machine's eight cores, so they are upper bounds for CI.
+The table gives the CPU time of one ngspice thread for every bench that
+``signoff run`` simulates, per corner, from one run of each on the committed
+circuit while six to eight other simulations shared the machine's eight
+cores. Converter and residue times are ngspice's own analysis time
+(``rusage all``), the others the run's wall time. The budget column is the
+share of the 240 CPU-minutes that each bench is held to.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - tt
-     - ss_cold
-     - ff_hot
-   * - First 0.5 us of the converter bench
-     - 295 s
-     - 330 s
-     - not timed
-   * - Whole converter bench, 3.6 us
-     - 78 min
-     - 81 min
-     - 77 min
-   * - Residue bench, 3.6 us of stages 1 and 2
-     - 22.5 min
-     - about 25 min
-     - about 25 min
-   * - Threshold bench, one mismatch sample
-     - 47 s of CPU
-     - not run
-     - not run
-   * - Phase bench
-     - about 3 min
-     - about 3 min
-     - about 3 min
+   * - Bench
+     - tt (min)
+     - ss_cold (min)
+     - ff_hot (min)
+     - Budget (CPU-min)
+     - Time-out (min)
+   * - ``converter``
+     - 36.8
+     - 38.8
+     - 36.8
+     - 120
+     - 80
+   * - ``residue`` (schematic core)
+     - 21.5
+     - 23.4
+     - 20.5
+     - 70
+     - 50
+   * - ``residue`` (extracted core, ``signoff/mdac1_core.toml``)
+     - 27.4
+     - 24.8
+     - 22.7
+     - 80
+     - 75
+   * - ``thresholds``, 30 samples
+     - about 24 (47 s a sample)
+     - 
+     - 
+     - 25
+     - 15 a sample
+   * - ``startup``
+     - 1.9
+     - 1.5
+     - 1.5
+     - 6
+     - 30
+   * - ``stability``
+     - 0.3
+     - 0.3
+     - 0.4
+     - 2
+     - 20
+   * - ``noise``
+     - 0.2
+     - 0.2
+     - 0.2
+     - 1
+     - 20
+   * - fault ``ota2_zero_resistor`` (stability)
+     - 0.3
+     - 0.3
+     - 0.4
+     - 2
+     - 20
 
-The converter bench sets minutes = 110 from these times. CI aims at 30
-minutes, which this bench alone exceeds, so the aim is missed and the
-bench's time is the first thing to cut (a shorter reset before calibration,
-fewer co-simulated edges) once its linearity is met.
+The converter bench misses its target of 25 minutes a corner
+(doc/notes/converter-runtime.rst), and stands in ``signoff/pending``. The
+benches that no row reads (``switch``, ``comparator``, ``ota``, ``phases``,
+``sar``, ``residue2`` and ``demo``) are not run by ``signoff run``. Their
+times at tt are 0.2, 0.1, 2.9, 2.6, not timed, 22.3 and not timed minutes.
 
 
 7 Open items

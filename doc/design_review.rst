@@ -6,7 +6,9 @@ Design review
 =============
 
 The architecture plan was reviewed before design work started, and a second
-set of cases came later. The table below holds every finding: the case that
+set of cases came later. R13 to R18 come from a review of the work after
+the first landing, and R19 was found by the alternating residue bench. The
+table below holds every finding: the case that
 fails, its severity, the fix taken and the test or run that covers it. A run
 named here is a bench of ``signoff/millrace.toml`` unless stated otherwise,
 and "not yet run" means that the part it guards is not built.
@@ -27,8 +29,9 @@ and "not yet run" means that the part it guards is not built.
      - blocks missing-code row
      - Stage 2 has Cs2 = 1.03 Cf2 (gain 2.03). The SAR's top-plate
        parasitic shrinks its LSB, which adds to the span.
-     - Converter bench prints ``code_span`` (1049.25 at tt, 1056.75 at ff_hot, 1029.50 at ss_cold). Model code-density
-       run: not yet run.
+     - Converter bench, row ``code_span`` of at least 1030 (1070.25 at tt,
+       1061.75 at ss_cold, 1074.00 at ff_hot). Model code-density run: not
+       yet run.
    * - R2
      - Weights taken from whole SAR codes are off by up to 1 LSB, which
        costs SNDR margin and the weight rows at random.
@@ -37,8 +40,9 @@ and "not yet run" means that the part it guards is not built.
        from series MIM units; weights are kept in quarter LSB and only the
        output is rounded.
      - Converter bench prints the four weights with their fractions
-       (at tt: w1_hi 261.50, w1_lo 261.75, w2_hi 133.00, w2_lo 138.00 LSB); the controller testbench checks the correction
-       arithmetic with known weights. Model SNDR: not yet run.
+       (at tt: w1_hi 270.25, w1_lo 270.25, w2_hi 137.25, w2_lo 137.50 LSB);
+       the controller testbench checks the correction arithmetic with
+       known weights. Model SNDR: not yet run.
    * - R3
      - With 375 ohm ladder units a calibration tap charges 2.65 pF with a
        4.5 ns time constant, so the two conversions of a pair sample levels
@@ -47,8 +51,11 @@ and "not yet run" means that the part it guards is not built.
      - Ladder units of at most 150 ohm, the cal mux built of bootstrapped
        switches, 4 tracking cycles in each 14-cycle calibration frame, and
        the mux set 6 cycles before tracking starts.
-     - Stage-1 run at ss_cold alternating forced codes at one level: not
-       yet run.
+     - Converter bench at every corner prints the calibration level at
+       stage 1's input for each of the eight frames (``cal_level*_mv``) and
+       the largest difference within a pair (``cal_level_step_uv``): 13.2
+       uV at ss_cold, 1.00 uV at tt and 0.22 uV at ff_hot, against 4.5 mV in
+       the failing case.
    * - R4
      - At ss_cold a transmission gate at vcm hardly conducts, delaying the
        sample by 3 to 7 ns against the sub-ADC.
@@ -80,27 +87,36 @@ and "not yet run" means that the part it guards is not built.
      - minor
      - Each SAR bit settles in 2 ns; the first decision keeps 3.5 ns after
        the gaps.
-     - Converter bench at ss_cold (the SAR runs there with its real drivers and gap cells; the settling of its first bit is not printed as a figure yet).
+     - Converter bench prints ``sar_first_ns``, the time from the SAR's
+       sampling switch opening to its first decision: 4.41 ns at ss_cold,
+       4.60 ns at tt and 4.67 ns at ff_hot, against the 4 ns budget. The
+       settling of the DAC itself within that time is not printed.
    * - R8
      - Forced codes switch the sub-DAC earlier than live codes, so the
        stage-2 weight is about 0.13 LSB off.
      - minor
      - Every sub-DAC switches 2 ns after its strobe through one latch and
        gate, for forced and live codes alike.
-     - ``phases`` bench prints the DAC delay (1.66 ns at ff_hot to 2.81 ns at ss_cold). Stage-2 run
-       comparing live and forced residues: not yet run.
+     - ``phases`` bench prints the DAC delay (1.66 ns at ff_hot to 2.81 ns
+       at ss_cold). ``residue2`` compares stage 2's output for a live and a
+       forced code at one input: 0.3 uV apart at tt
+       (``live_minus_forced_mv``), against 0.13 LSB (0.6 mV at stage 2's
+       output) in the failing case.
    * - R9
      - A stage-1 residue error at the full 2 mV allows about 52 dB of
        SNDR.
      - costs margin
      - The residue is designed to 0.5 mV.
-     - ``residue`` bench (0.31 mV at ff_hot, 1.53 mV at ss_cold, so the 0.5 mV design target is missed at ss_cold while the 2 mV row is met). Model SNDR: not yet run.
+     - ``residue`` bench: 0.004 mV at tt, 0.035 mV at ss_cold and 0.005
+       mV at ff_hot, within the 0.5 mV design target at every corner.
+       Model SNDR: not yet run.
    * - R10
      - The converter bench may not fit its time.
      - costs CI margin
      - KLU for transients, one thread, a timed 0.5 us slice, minutes set
        from that timing.
-     - Run times in the datasheet (0.5 us slice 295 s at tt and 330 s at ss_cold; the whole bench 78 min at tt, 81 min at ss_cold and 77 min at ff_hot, so CI misses its 30-minute aim).
+     - Run times in the datasheet, section 6, and
+       doc/notes/converter-runtime.rst. See R13.
    * - R11
      - A rail input puts the boosted gate near 2.5 V and the discharge
        device near 1.6 V.
@@ -123,3 +139,62 @@ and "not yet run" means that the part it guards is not built.
        closes when the sub-DAC is enabled; the sub-DAC and the controller
        both read that latch.
      - ``phases`` bench with a late decision (a comparator output that changes 5 ns after the strobe leaves the latched code unchanged at every corner; a change just after the latch closes (2.3 ns) was not simulated).
+   * - R13
+     - At 1,310 s a simulated microsecond the converter bench takes 78.6
+       minutes a corner, and with the residue bench in two configurations
+       and the model's block decks, signoff/ comes to about 440 CPU-minutes.
+     - blocks CI
+     - xtrtol = 7 and reltol = 3e-4 in the converter deck, reset released at
+       100 ns, 16 residue levels instead of 31, a time-out on every bench.
+     - Converter bench: 36.9 to 38.9 minutes a corner with seven other runs
+       on eight cores, against the 25-minute target, so the target is
+       missed and listed in ``signoff/pending``. CPU-minutes of every bench
+       in the datasheet, section 6.
+   * - R14
+     - Once OTA1 is drawn, a fault patched into ``cells/ota1.sp`` no longer
+       changes what the benches simulate, and the faults check fails.
+     - blocks the faults check
+     - The circuit fault shortens OTA2's zero resistor, which stays a
+       schematic; the drawn core gets a layout fault of its own.
+     - Faults check of ``signoff run``: ``ota2_zero_resistor`` moves
+       ``ota2_phase_margin`` to 55.5 deg at ff_hot.
+   * - R15
+     - A bench cannot cut a net inside a flat extraction, so OTA1's loop
+       could not be broken on the drawn core.
+     - blocks the stability row on layout
+     - The core has separate pins for OTA1's outputs and for the feedback
+       and CMFB side, and for the CMFB output and OTA1's cmc input, joined
+       in ``mdac1``.
+     - Stability bench on the extracted core: not yet run, because
+       ``signoff/millrace.toml`` still simulates the core as a schematic.
+   * - R16
+     - The converter bench is a plain deck, so it cannot run the model's
+       block decks on the netlists that signoff simulates.
+     - blocks the agreement rows
+     - The converter bench becomes a command bench with the model.
+     - Not yet built; the four weight rows stand in ``signoff/pending``.
+   * - R17
+     - A change to the bootstrapped switch after drawing means drawing the
+       core again.
+     - costs a session
+     - The switch's overstress fix landed before its devices were drawn.
+     - LVS of the core in ``signoff/mdac1_core.toml``.
+   * - R18
+     - While stage 2 tracked, OTA2's first stage rested where the previous
+       hold left it (up to +-134 mV), and its input pair's gate-drain
+       capacitance carried that into the sampled charge: +-13 mV at stage
+       2's output and unequal stage-2 weights.
+     - blocks the converter's linearity
+     - Each OTA's first stage is equalised while its stage tracks, and stage
+       1 shorts its outputs as stage 2 does (doc/notes/stage-memory.rst).
+     - ``residue2`` at tt: memory 0.002 mV (29.85 mV before), +1 and -1
+       steps 2.5 uV apart (8.2 mV before). Converter bench: 0.73, 1.20 and
+       0.59 LSB at tt, ss_cold and ff_hot (4.30, 8.93 and 2.10 before).
+   * - R19
+     - At ss_cold the input step at the start of tracking kicked stage 1's
+       top plates by about 0.2 V, and the 2 um reset switches left 21 to 27
+       mV of it at the sample: 64.5 mV of residue deviation against 2 mV.
+     - blocks the residue row
+     - Reset switches 10 um wide in two fingers (doc/notes/residue-ramp.rst).
+     - ``residue`` bench with alternating levels: 0.035 mV at ss_cold, with
+       0.065 mV of memory.

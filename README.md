@@ -30,30 +30,54 @@ printed, with its view. The transistor view is the whole circuit in ngspice
 with the controller co-simulated in Icarus; the schematic view is a block
 bench on the SPICE netlist with estimated wire loads. Each figure is the
 worst over the corners named, from one run of `signoff sim` of that bench
-at each corner on the committed sources.
+at each corner on the committed circuit. The stage-1 core is drawn and
+signed off on its own (`signoff/mdac1_core.toml`, see below), while the
+benches of `signoff/millrace.toml` still simulate it as a schematic.
 
 | row | limit | figure | view | bench, corners | status |
 |---|---|---|---|---|---|
-| DC linearity at tt | 2 LSB | 4.30 LSB | transistors | converter, tt | not met |
-| DC linearity | 3 LSB | 8.93 LSB (ss_cold) | transistors | converter, all three | not met |
-| power at tt | 4 mW | 2.35 mW | transistors, controller from OpenSTA | converter, tt | met |
-| input-referred noise | 150 uV rms | 143.8 uV rms | schematic, estimate | noise, all three (worst ff_hot) | met |
-| stage-1 residue deviation | 2 mV | 1.53 mV | schematic | residue, all three (worst ss_cold) | met |
+| DC linearity at tt | 2 LSB | 0.73 LSB | transistors | converter, tt | met |
+| DC linearity | 3 LSB | 1.20 LSB (ss_cold) | transistors | converter, all three | met |
+| power at tt | 4 mW | 2.36 mW | transistors, controller from OpenSTA | converter, tt | met |
+| input-referred noise | 150 uV rms | 143.9 uV rms | schematic, estimate | noise, all three (worst ff_hot) | met |
+| stage-1 residue deviation | 2 mV | 0.035 mV | schematic | residue, all three (worst ss_cold) | met |
 | threshold error, high | +-75 mV | -25.5 to +15.5 mV | schematic, 30 samples | thresholds, tt | met |
 | threshold error, low | +-75 mV | -5.6 to +21.4 mV | schematic, 30 samples | thresholds, tt | met |
-| OTA1 phase margin in hold | 60 deg | 66.6 deg | schematic | stability, all three (worst ff_hot) | met |
-| OTA2 phase margin in hold | 60 deg | 69.9 deg | schematic | stability, all three (worst ff_hot) | met |
-| CM loop phase margin, stage 1 / 2 | 45 deg | 108.5 / 108.7 deg | schematic | stability, all three | met |
+| OTA1 phase margin in hold | 60 deg | 66.4 deg | schematic | stability, all three (worst ff_hot) | met |
+| OTA2 phase margin in hold | 60 deg | 69.8 deg | schematic | stability, all three (worst ff_hot) | met |
+| CM loop phase margin, stage 1 / 2 | 45 deg | 108.5 / 108.8 deg | schematic | stability, all three | met |
 | CM start-up, stage 1 / 2 | 500 ns | 279 / 419 ns | schematic | startup, all three | met |
 | weights, model against transistors | 2 LSB | | | | the model is not built |
 | model SNDR, INL, DNL, missing codes | | | | | the model is not built |
 | logic bench, reset test, flow and slack | | | | | not built |
 
-The stretch rows are missed: noise is 143.8 uV rms against 110 uV, and the
+The project adds rows of its own on the converter bench. The code span is
+at least 1061.75 against 1030, and the smallest non-overlap gap is 385.9 ps
+and the smallest gap at the switches' own gates 361.1 ps against 300 ps, all
+met. The fitted line's offset is within 0.6 LSB, met,
+and its slope is 1.053 to 1.072 codes per ideal LSB against 1.00 to 1.02,
+missed, because the SAR's top-plate parasitic shrinks its LSB.
+
+The stretch rows are missed: noise is 143.9 uV rms against 110 uV, and the
 model's SNDR is not built. The converter's own figures at each corner, its
 weights and its run times are in the datasheet (doc/datasheet.rst), and
-everything not met or not built stands in `signoff/pending`.
+everything not met or not built stands in `signoff/pending`. The threshold
+figures come from a run before the OTAs' equalisers were added; the sub-ADC,
+ladder and comparators that they measure did not change.
 
+## Drawn stage-1 core
+
+![stage-1 core](doc/mdac1_core.png)
+
+The stage-1 core (OTA1, its CMFB, the cap_cmim array in common centroid
+with a ring of dummies, and every sampling, feedback, reset and sub-DAC
+switch) is drawn by `layout/mdac1_core.tcl` in Magic from the kit's device
+generators; `make layout` writes the GDS under `build/`. Its configuration
+`signoff/mdac1_core.toml` gives zero DRC errors, an LVS match and a residue
+on the extracted core within 0.0097 mV of its lines at tt, 0.140 mV at
+ss_cold and 0.0115 mV at ff_hot against 2 mV, one `signoff sim` run a
+corner (doc/mdac1_core.rst). A planted layout fault, one array unit joined
+to the sampling net, fails LVS.
 
 ## Running it
 
