@@ -333,8 +333,8 @@ The table gives the CPU time of one ngspice thread for every bench that
 ``signoff run`` simulates, per corner, from one run of each on the committed
 circuit while six to eight other simulations shared the machine's eight
 cores. Converter and residue times are ngspice's own analysis time
-(``rusage all``), the others the run's wall time. The budget column is the
-share of the 240 CPU-minutes that each bench is held to.
+(``rusage all``), the others the run's wall time. The total column sums
+the corners.
 
 .. list-table::
    :header-rows: 1
@@ -343,59 +343,62 @@ share of the 240 CPU-minutes that each bench is held to.
      - tt (min)
      - ss_cold (min)
      - ff_hot (min)
-     - Budget (CPU-min)
+     - Total (CPU-min)
      - Time-out (min)
    * - ``converter``
      - 36.8
      - 38.8
      - 36.8
-     - 120
+     - 112.4
      - 80
    * - ``residue`` (schematic core)
      - 21.5
      - 23.4
      - 20.5
-     - 70
+     - 65.4
      - 50
    * - ``residue`` (extracted core, ``signoff/mdac1_core.toml``)
      - 27.4
      - 24.8
      - 22.7
-     - 80
+     - 74.9
      - 75
    * - ``thresholds``, 30 samples
      - about 24 (47 s a sample)
      - 
      - 
-     - 25
+     - 24
      - 15 a sample
    * - ``startup``
      - 1.9
      - 1.5
      - 1.5
-     - 6
+     - 4.9
      - 30
    * - ``stability``
      - 0.3
      - 0.3
      - 0.4
-     - 2
+     - 1.0
      - 20
    * - ``noise``
      - 0.2
      - 0.2
      - 0.2
-     - 1
+     - 0.6
      - 20
    * - fault ``ota2_zero_resistor`` (stability)
      - 0.3
      - 0.3
      - 0.4
-     - 2
+     - 1.0
      - 20
 
-The converter bench misses its target of 25 minutes a corner
-(doc/notes/converter-runtime.rst), and stands in ``signoff/pending``. The
+The benches of both configurations come to about 284 CPU-minutes, against
+the 240 that the whole of ``signoff/`` is held to, and the converter bench
+misses its target of 25 minutes a corner (doc/notes/converter-runtime.rst).
+Both stand in ``signoff/pending``. The model bench still to be built is
+held to 10 minutes a corner. The
 benches that no row reads (``switch``, ``comparator``, ``ota``, ``phases``,
 ``sar``, ``residue2`` and ``demo``) are not run by ``signoff run``. Their
 times at tt are 0.2, 0.1, 2.9, 2.6, not timed, 22.3 and not timed minutes.
