@@ -77,24 +77,33 @@ test: rtl
 	tclsh tests/all.tcl
 	vvp -n $(RTL_BUILD)/ctrl_tb.vvp
 
-signoff: rtl layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# The configurations run side by side, each into its own log, which is
+# printed whole once all have ended.
+signoff: rtl synth layout
+	mkdir -p $(BUILD)
+	status=0; pids=(); \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/signoff-$$(basename $$config .toml).log; done; \
+	exit $$status
 
 check: test signoff
 
 # one calibration and three codes at tt; make converter runs the whole bench
-demo: rtl
+demo: rtl synth
 	signoff sim signoff/millrace.toml demo --corner tt --out $(BUILD)/demo
 
 # --------------------------------------------------------------------------
 # Runs outside CI
 # --------------------------------------------------------------------------
 
-converter: rtl
+converter: rtl synth
 	signoff sim signoff/millrace.toml converter --corner tt --out $(BUILD)/converter
 
 # three fixed mismatch seeds of the whole converter at tt
-mismatch: rtl
+mismatch: rtl synth
 	signoff sim signoff/millrace.toml converter --corner tt --samples 3 --out $(BUILD)/mismatch
 
 # block benches at the corner crossings

@@ -350,7 +350,7 @@ the corners.
      - 38.8
      - 36.8
      - 112.4
-     - 80
+     - 100
    * - ``residue`` (schematic core)
      - 21.5
      - 23.4

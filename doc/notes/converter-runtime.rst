@@ -133,5 +133,5 @@ the wait is kept. ``cal_done`` rises at 2175 ns.
 
 The converter bench now takes 36.9 to 38.9 minutes a corner with seven other
 runs on the machine, against the 25-minute target, which is missed and
-listed in ``signoff/pending``. Its time-out is 80 minutes, and every other
-bench has its own.
+listed in ``signoff/pending``. CI runs both configurations side by side, so
+the bench's time-out is 100 minutes, and every other bench has its own.
