@@ -157,7 +157,8 @@ and "not yet run" means that the part it guards is not built.
      - The circuit fault shortens OTA2's zero resistor, which stays a
        schematic; the drawn core gets a layout fault of its own.
      - Faults check of ``signoff run``: ``ota2_zero_resistor`` moves
-       ``ota2_phase_margin`` to 55.5 deg at ff_hot.
+       ``ota2_phase_margin`` to 55.5 deg at ff_hot, and the layout fault
+       ``array_unit_on_sampling_net`` fails the core's LVS.
    * - R15
      - A bench cannot cut a net inside a flat extraction, so OTA1's loop
        could not be broken on the drawn core.
@@ -178,7 +179,9 @@ and "not yet run" means that the part it guards is not built.
        core again.
      - costs a session
      - The switch's overstress fix landed before its devices were drawn.
-     - LVS of the core in ``signoff/mdac1_core.toml``.
+     - LVS of the core in ``signoff/mdac1_core.toml``: the drawing of the
+       settled switch matches, and the layout fault (an array unit joined to
+       the sampling net) fails it.
    * - R18
      - While stage 2 tracked, OTA2's first stage rested where the previous
        hold left it (up to +-134 mV), and its input pair's gate-drain
