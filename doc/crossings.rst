@@ -68,7 +68,12 @@ figure that a run did not print shows there as missing. Every run is on the
 schematic with estimated wire loads, and the threshold bench runs without
 mismatch.
 
-The figures in section 3 come from one such run of the committed sources.
+The figures in section 3 come from one such run of the sources as they
+stood before the OTAs' first-stage equalisers and the wider stage-1 reset
+switches were added. The ``ota`` and ``startup`` benches simulate the
+changed OTAs and were not run again at the crossings; at the locked corners
+the equalisers moved OTA1's gain by less than 0.1 dB and left the start-up
+times unchanged.
 Every run finished and printed every figure, so no block stopped working at
 a crossing. The run times below, in seconds of wall time, were taken while
 about ten other simulations shared the machine's eight cores.
