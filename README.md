@@ -84,13 +84,20 @@ to the sampling net, fails LVS.
 On a machine with the tools listed below:
 
     bash .ci/run        # installs Debian packages, builds, runs make check
-    make demo           # converter at tt: codes, weights and power
-    make crossings      # block benches at the corner crossings, outside CI
+    make demo           # one calibration and three codes at tt, with power
+
+Longer runs, outside CI:
+
+    make converter      # the whole converter bench at tt
+    make mismatch       # the converter at tt with three fixed mismatch seeds
+    make crossings      # block benches at the corner crossings
+    make layout         # the stage-1 core's GDS under build/
+    make picture        # doc/mdac1_core.png from that GDS
 
 `make check` runs the tcltest files, the controller testbench in Icarus and
 `signoff run` on each configuration in `signoff/`, the converter's
-(`millrace.toml`) and the drawn stage-1 core's (`mdac1_core.toml`). Only a last line of `SIGNOFF PASS` from
-`signoff` is signed off; `SIGNOFF OPEN` means that every failure is listed in
+(`millrace.toml`) and the drawn stage-1 core's (`mdac1_core.toml`), side by
+side. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that every failure is listed in
 `signoff/pending`, which `.ci/run` prints.
 
 ## Tools
