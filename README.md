@@ -84,7 +84,8 @@ to the sampling net, fails LVS.
 On a machine with the tools listed below:
 
     bash .ci/run        # installs Debian packages, builds, runs make check
-    make demo           # one calibration and three codes at tt, with power
+    make demo           # one calibration and three codes at tt, with power,
+                        # in about 30 minutes of one core
 
 Longer runs, outside CI:
 
