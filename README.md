@@ -85,7 +85,7 @@ On a machine with the tools listed below:
 
     bash .ci/run        # installs Debian packages, builds, runs make check
     make demo           # one calibration and three codes at tt, with power,
-                        # in about 30 minutes of one core
+                        # 2.5 of the converter bench's 3.4 simulated us
 
 Longer runs, outside CI:
 
