@@ -19,9 +19,8 @@ millrace-adc converter: power-up, calibration and 12 DC levels
 option klu
 * the bridges would cut trtol to 1 for the whole circuit
 option xtrtol=7
-* 3e-4 takes a third fewer iterations than 1e-4 for the same weights and
-* raw codes within one SAR code; 1e-3 stopped on a too-small timestep at tt
-option reltol=3e-4
+* reltol stays at the 1e-4 of the block benches: 3e-4 took a third fewer
+* iterations but stopped on a too-small timestep in two runs of nine
 save vinp vinn code wdata caldone dvalid vdda vddd refp refn refcm ibias
 + xadc.s1_rst xadc.s1_trk xadc.s1_hold xadc.s1_dac xadc.s2_rst xadc.s2_trk
 + xadc.s2_hold xadc.s2_dac xadc.sar_trk xadc.sar_clk xadc.xst1.x1p xadc.xst1.x1n xadc.r1p xadc.r1n xadc.r2p xadc.r2n

@@ -17,9 +17,8 @@ millrace-adc demo: power-up, calibration and three codes
 .control
 option klu
 option xtrtol=7
-* 3e-4 takes a third fewer iterations than 1e-4 for the same weights and
-* raw codes within one SAR code; 1e-3 stopped on a too-small timestep at tt
-option reltol=3e-4
+* reltol stays at the 1e-4 of the block benches: 3e-4 took a third fewer
+* iterations but stopped on a too-small timestep in two runs of nine
 save vinp vinn code wdata caldone vdda vddd refp refn refcm ibias
 + i(vdda) i(vddd) i(vrefp) i(vrefn) i(vvcm)
 tran 1n 2490.3n

@@ -103,7 +103,10 @@ at 100 ns.
 
 The table gives the whole converter's figures from the ``converter`` bench
 (transistors, controller co-simulated in Icarus) at each corner, one run a
-corner of the committed circuit at reltol 3e-4. The linearity figure is the
+corner of the committed circuit. The deck runs at reltol 1e-4. The ss_cold
+column comes from a run at 3e-4, because the run at 1e-4 was left to CI
+(doc/notes/converter-runtime.rst gives both settings side by side at tt and
+ff_hot). The linearity figure is the
 largest distance of the twelve DC levels' codes from their fitted line after
 calibration. Power is that of every bench source over eleven whole
 conversions plus the controller's power from OpenSTA with the run's own
@@ -119,14 +122,14 @@ activity.
      - ff_hot
    * - DC linearity (LSB)
      - 2 at tt, 3 at every corner
-     - 0.73
+     - 0.87
      - 1.20
      - 0.59
    * - Power (mW)
      - 4 at tt
      - 2.36
      - 1.94
-     - 2.81
+     - 2.82
    * - of which the controller, OpenSTA (mW)
      -
      - 0.97
@@ -154,24 +157,24 @@ activity.
      - 1.072
    * - Offset of the fitted line (LSB)
      - +-4 (project)
-     - -0.33
+     - -0.42
      - -0.58
      - -0.17
    * - Smallest non-overlap gap in a normal frame (ps)
      - 300
-     - 446.5
+     - 440.7
      - 545.8
-     - 385.9
+     - 384.8
    * - Smallest gap at the switches' own gates (ps)
      - 300
-     - 446.6
+     - 442.6
      - 599.7
-     - 361.1
+     - 360.4
    * - SAR sample to first decision (ns)
      - 4 (design review)
-     - 4.60
+     - 4.61
      - 4.41
-     - 4.67
+     - 4.68
    * - Calibration level, largest change within a pair (uV)
      - 117 (a tenth of an LSB)
      - 1.00
@@ -333,7 +336,8 @@ The table gives the CPU time of one ngspice thread for every bench that
 ``signoff run`` simulates, per corner, from one run of each on the committed
 circuit while six to eight other simulations shared the machine's eight
 cores. Converter and residue times are ngspice's own analysis time
-(``rusage all``), the others the run's wall time. The total column sums
+(``rusage all``), the others the run's wall time. The converter at ss_cold
+was not timed at reltol 1e-4 before CI, and is taken as at tt. The total column sums
 the corners.
 
 .. list-table::
@@ -346,11 +350,11 @@ the corners.
      - Total (CPU-min)
      - Time-out (min)
    * - ``converter``
-     - 36.8
-     - 38.8
-     - 36.8
-     - 112.4
-     - 100
+     - 59.8
+     - about 60
+     - 55.3
+     - about 175
+     - 110
    * - ``residue`` (schematic core)
      - 21.5
      - 23.4
@@ -394,7 +398,7 @@ the corners.
      - 1.0
      - 20
 
-The benches of both configurations come to about 284 CPU-minutes, against
+The benches of both configurations come to about 347 CPU-minutes, against
 the 240 that the whole of ``signoff/`` is held to, and the converter bench
 misses its target of 25 minutes a corner (doc/notes/converter-runtime.rst).
 Both stand in ``signoff/pending``. The model bench still to be built is

@@ -144,11 +144,13 @@ and "not yet run" means that the part it guards is not built.
        minutes a corner, and with the residue bench in two configurations
        and the model's block decks, signoff/ comes to about 440 CPU-minutes.
      - blocks CI
-     - xtrtol = 7 and reltol = 3e-4 in the converter deck, reset released at
+     - xtrtol = 7 in the converter deck, reset released at
        100 ns, 16 residue levels instead of 31, a time-out on every bench.
-     - Converter bench: 36.9 to 38.9 minutes a corner with seven other runs
-       on eight cores, against the 25-minute target, so the target is
-       missed and listed in ``signoff/pending``. CPU-minutes of every bench
+     - Converter bench: 55 to 60 minutes a corner at reltol 1e-4 with seven
+       other runs on eight cores, against the 25-minute target, so the
+       target is missed and listed in ``signoff/pending``; reltol 3e-4 took
+       37 to 39 minutes but stopped on a too-small timestep in two runs of
+       nine. CPU-minutes of every bench
        in the datasheet, section 6.
    * - R14
      - Once OTA1 is drawn, a fault patched into ``cells/ota1.sp`` no longer
@@ -191,7 +193,7 @@ and "not yet run" means that the part it guards is not built.
      - Each OTA's first stage is equalised while its stage tracks, and stage
        1 shorts its outputs as stage 2 does (doc/notes/stage-memory.rst).
      - ``residue2`` at tt: memory 0.002 mV (29.85 mV before), +1 and -1
-       steps 2.5 uV apart (8.2 mV before). Converter bench: 0.73, 1.20 and
+       steps 2.5 uV apart (8.2 mV before). Converter bench: 0.87, 1.20 and
        0.59 LSB at tt, ss_cold and ff_hot (4.30, 8.93 and 2.10 before).
    * - R19
      - At ss_cold the input step at the start of tracking kicked stage 1's

@@ -58,13 +58,12 @@ Each attempt below is a whole run of the ``converter`` bench. The figure is
    * - 2
      - attempt 1, OTA1 equalised and its outputs shorted while stage 1
        tracks, top-plate reset of stage 1 widened from 2 to 10 um
-     - 0.73
+     - 0.87
      - 1.20
      - 0.59
 
-Attempt 2 is the committed circuit, run at reltol 3e-4 (doc/notes/
-converter-runtime.rst); at reltol 1e-4 the same circuit gave 0.87 LSB at
-tt with the same weights. Both linearity rows are met at every corner. The
+Attempt 2 is the committed circuit, run at reltol 1e-4 at tt and ff_hot and
+at 3e-4 at ss_cold (doc/notes/converter-runtime.rst). Both linearity rows are met at every corner. The
 weights now agree at both ends (w2_hi 137.25 and w2_lo 137.50 LSB, w1_hi
 and w1_lo both 270.25 LSB at tt).
 

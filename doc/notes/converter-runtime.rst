@@ -27,14 +27,57 @@ accepted timepoints, 53,306 iterations and 524 s, and xtrtol = 7 took
 6,133 timepoints, 30,364 iterations and 277 s. A whole tt run with xtrtol = 7
 gave the same 12 codes and the same four weights as a run at the default.
 
-The same comparison at ss_cold and ff_hot, on the committed circuit at
-reltol 3e-4, is in section 4.
+The same comparison was run at ff_hot and ss_cold on the committed circuit
+at reltol 3e-4, one whole run at ngspice's default against one with
+xtrtol = 7. The table gives ngspice's counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trtol
+     - Accepted timepoints
+     - Iterations
+     - Analysis (s)
+     - Codes and weights
+   * - ff_hot
+     - 1 (default)
+     - 77,689
+     - 364,774
+     - 4,210
+     - 
+   * - ff_hot
+     - 7
+     - 39,392
+     - 198,750
+     - 2,205
+     - the same 12 raw results and four weights
+   * - ss_cold
+     - 1 (default)
+     - 80,707
+     - 401,416
+     - 4,719
+     - 
+   * - ss_cold
+     - 7
+     - 39,300
+     - 211,883
+     - 2,328
+     - five of 12 raw results one SAR code apart, w1 1.5 LSB and w2 0.5 to
+       0.75 LSB lower
+
+At ff_hot the two settings agree exactly. At ss_cold they differ by a code
+in five conversions and the weights move with them (w1_hi and w1_lo 268.75
+at the default against 267.25 and 267.50, w2 136.75 and 136.50 against
+136.00), and the largest distance from the line is 0.86 LSB at the default
+against 1.20 LSB. Both meet the linearity rows, so xtrtol = 7 is kept, and
+the difference is the size of the error that it brings at ss_cold.
 
 3 Relative tolerance
 --------------------
 
 The block benches run at reltol = 1e-4, which the kit's MOS models needed in
-some of them. The converter deck sets its own reltol after xtrtol. Each row
+some of them. A deck can set its own reltol after xtrtol. Each row
 below is one whole run of the converter bench on the committed circuit with
 xtrtol = 7, counted by ngspice's ``rusage all``. Seven other simulations
 shared the eight cores during every run, so the seconds are upper bounds.
@@ -111,12 +154,15 @@ in 11 of the 12 conversions. The twelfth (the third level) came out one SAR
 code higher, so the largest distance from the line moved from 0.87 to 0.73
 LSB. At ff_hot, 3e-4 and 1e-4 gave the same twelve results and weights.
 At 1e-3 the run stopped at tt, and at ff_hot its weights moved by up to
-4.75 LSB against those at 3e-4, so 1e-3 is too coarse for this deck. The
-converter deck runs at 3e-4, which takes a third fewer iterations than
-1e-4. In a 0.5 us slice at tt, 1e-3 took 6.5 times fewer iterations than
-1e-4 (6,270 against 41,073), but over the whole run only 2.1 times fewer,
-because calibration and conversion hold many more edges than the supply
-ramp.
+4.75 LSB against those at 3e-4, so 1e-3 is too coarse for this deck.
+
+3e-4 is not robust either. Of nine whole runs at 3e-4, two stopped with
+"timestep too small": the second mismatch sample at tt at 1.29 us, and the
+converter with the extracted stage-1 core at ss_cold at 2.59 us. The deck
+therefore stays at 1e-4, and the run time it costs is accepted. In a 0.5 us
+slice at tt, 1e-3 took 6.5 times fewer iterations than 1e-4 (6,270 against
+41,073), but over the whole run only 2.1 times fewer, because calibration
+and conversion hold many more edges than the supply ramp.
 
 4 Sequence before calibration
 -----------------------------
@@ -131,7 +177,8 @@ the wait is kept. ``cal_done`` rises at 2175 ns.
 5 Result
 --------
 
-The converter bench now takes 36.9 to 38.9 minutes a corner with seven other
-runs on the machine, against the 25-minute target, which is missed and
-listed in ``signoff/pending``. CI runs both configurations side by side, so
-the bench's time-out is 100 minutes, and every other bench has its own.
+The converter bench takes 55 to 60 minutes a corner at reltol 1e-4 with
+seven other runs on the machine (3,321 to 3,586 s of analysis), against the
+25-minute target, which is missed and listed in ``signoff/pending``. CI runs
+both configurations side by side, so the bench's time-out is 110 minutes,
+and every other bench has its own.

@@ -36,8 +36,8 @@ benches of `signoff/millrace.toml` still simulate it as a schematic.
 
 | row | limit | figure | view | bench, corners | status |
 |---|---|---|---|---|---|
-| DC linearity at tt | 2 LSB | 0.73 LSB | transistors | converter, tt | met |
-| DC linearity | 3 LSB | 1.20 LSB (ss_cold) | transistors | converter, all three | met |
+| DC linearity at tt | 2 LSB | 0.87 LSB | transistors | converter, tt | met |
+| DC linearity | 3 LSB | 1.20 LSB (ss_cold, reltol 3e-4) | transistors | converter, all three | met |
 | power at tt | 4 mW | 2.36 mW | transistors, controller from OpenSTA | converter, tt | met |
 | input-referred noise | 150 uV rms | 143.9 uV rms | schematic, estimate | noise, all three (worst ff_hot) | met |
 | stage-1 residue deviation | 2 mV | 0.035 mV | schematic | residue, all three (worst ss_cold) | met |
