@@ -24,37 +24,38 @@ Rib    vdda  ibias 10meg
 Xbias  ibias b_ota1 b_ota2 b_cm1 b_cm2 vdda 0 bias
 
 * --------------------------------------------------------------------------
-* Phases, held in hold
+* Phases and sub-DAC code, held in hold
 * --------------------------------------------------------------------------
 
-Vtrk   trk0  0     0
-Vhld   hld0  0     {vddd}
-Xbt    trk   trk0  vddd 0 sg13g2_buf_4
-Xbh    hld   hld0  vddd 0 sg13g2_buf_4
+Vtrk   trk   0     0
+Vtrkb  trkb  0     {vddd}
+Vhld   hld   0     {vddd}
+Vhldb  hldb  0     0
+Vrst   rst   0     0
+
+* d1lo high and d1hi low with the sub-DAC enabled: on each side one half of
+* Cs sits at vrefp and the other at vrefn.
+Vlow   low   0     0
+Vhigh  high  0     {vddd}
 
 * --------------------------------------------------------------------------
 * Stage 1 in hold
 * --------------------------------------------------------------------------
 
-* Loop break at the OTA outputs: a series source and a shunt current on
-* each side, driven in differential or common mode.
-Xo1    s1p   s1n   a1p   a1n   cmc1  b_ota1 0 vdda 0 ota1
+* Loop breaks between the OTA outputs and the feedback and CMFB side, and
+* between the CMFB output and the OTA's cmc input: a series source and a
+* shunt current at each, the output pair driven in differential or common
+* mode.
+Xs1    vcm   vcm   trk   trkb  hld   hldb  rst
++      low   low   high  high  high  high  low   low
++      a1p   a1n   o1p   o1n   c1a   cmc1  b_ota1 b_cm1 vcm vrefp vrefn vdda 0
++      mdac1_core
 Vi1p   a1p   o1p   dc 0 ac 0
 Vi1n   a1n   o1n   dc 0 ac 0
 Ii1p   0     o1p   dc 0 ac 0
 Ii1n   0     o1n   dc 0 ac 0
-Xc1    o1p   o1n   cmc1  vcm   b_cm1 trk hld vdda 0 cmfb_sc
-
-* Cf1 and the Cs1 halves: the closed feedback and sub-DAC switches (about
-* 100 ohm against 1.2 pF, a pole near 1.3 GHz) are left out of the loop.
-XCf1p  s1n   o1p   cap_cmim w=28.3u l=28.3u
-XCf1n  s1p   o1n   cap_cmim w=28.3u l=28.3u
-XCa1p  s1p   vrefp cap_cmim w=20u l=20u
-XCb1p  s1p   vrefn cap_cmim w=20u l=20u
-XCa1n  s1n   vrefp cap_cmim w=20u l=20u
-XCb1n  s1n   vrefn cap_cmim w=20u l=20u
-Xw1p   s1p   0     cparasitic c=20f
-Xw1n   s1n   0     cparasitic c=20f
+Vc1    c1a   cmc1  dc 0 ac 0
+Ic1    0     cmc1  dc 0 ac 0
 
 * Stage-2 sampling capacitors, top plates reset to vrefn, as the load; the
 * closed bootstrapped input switch is left out. Sub-ADC2 inputs and wires
@@ -66,16 +67,24 @@ XRs2n  t2n   vddd  vrefn 0 sg13_lv_nmos w=4u l=0.13u
 Xw2p   o1p   0     cparasitic c=40f
 Xw2n   o1n   0     cparasitic c=40f
 
-* DC state of the floating nodes, which the capacitors set in the circuit:
-* each summing node follows its feedback capacitor's output through the
-* divider Cf/(Cf + Cs), and cmc sits where the charge on the CMFB capacitors
-* holds it. The 1 GH chokes are open at every frequency of the sweep.
-Eq1p   e1p   0     value={v(vrefn) + 0.5*(v(o1n) - v(vcm))}
-Eq1n   e1n   0     value={v(vrefn) + 0.5*(v(o1p) - v(vcm))}
-Lq1p   s1p   e1p   1g
-Lq1n   s1n   e1n   1g
+* DC state of the floating nodes, which charge sets in the circuit: each top
+* plate follows its feedback capacitor's output through the divider
+* Cf/(Cf + Cs), and cmc sits where the charge on the CMFB capacitors holds it.
+* The 1 GH chokes are open at every frequency of the sweep.
+Eq1p   e1p   0     value={v(vrefn) + 0.5*(v(o1p) - v(vcm))}
+Eq1n   e1n   0     value={v(vrefn) + 0.5*(v(o1n) - v(vcm))}
+Lq1p   xs1.gp e1p  1g
+Lq1n   xs1.gn e1n  1g
 Ecm1   q1    0     value={v(b_cm1) + (v(o1p)+v(o1n))/2 - v(vcm)}
 Lq1    q1    cmc1  1g
+
+* The feedback switches' gates are boosted above their input by the charge
+* on the boost capacitor, which no operating point holds. Put them 0.85 vdd
+* above the output, the middle of the 81 to 93 % the switch reaches.
+Eb1p   g1p   0     value={v(o1p) + 0.85*v(vdda)}
+Eb1n   g1n   0     value={v(o1n) + 0.85*v(vdda)}
+Lb1p   xs1.xfbp.gate g1p 1g
+Lb1n   xs1.xfbn.gate g1n 1g
 
 * --------------------------------------------------------------------------
 * Stage 2 in hold
@@ -115,11 +124,15 @@ Lq2    q2    cmc2  1g
 * The operating point has four nested loops and needs more Newton
 * iterations than the default; the nodesets give it a starting point.
 .option itl1=2000
-.nodeset v(o1p)=0.6 v(o1n)=0.6 v(o2p)=0.6 v(o2n)=0.6 v(s1p)=0.3 v(s1n)=0.3
-.nodeset v(s2p)=0.3 v(s2n)=0.3 v(cmc1)=0.7 v(cmc2)=0.7
+.nodeset v(o1p)=0.6 v(o1n)=0.6 v(o2p)=0.6 v(o2n)=0.6
+.nodeset v(xs1.gp)=0.3 v(xs1.gn)=0.3 v(s2p)=0.3 v(s2n)=0.3 v(cmc1)=0.7 v(cmc2)=0.7
 
 .control
 set num_threads=1
+
+* operating point of stage 1
+op
+print v(o1p) v(o1n) v(cmc1) v(xs1.gp) v(xs1.gn) v(xs1.xfbp.gate)
 
 * Each loop gain combines a voltage and a current injection at the break,
 * T = (Tv Ti - 1)/(Tv + Ti + 2) with Tv = -v(a)/v(o) and Ti = -i(a to o)/i(o),
@@ -217,5 +230,25 @@ let cm2_t0_db = db(tm[0])
 print cm2_pm_deg cm2_fc_mhz cm2_t0_db
 alter Ii2p ac = 0
 alter Ii2n ac = 0
+
+* stage 1, CMFB alone, broken at cmc
+alter Vc1 ac = 1
+ac dec 40 100k 10g
+let tv = -v(c1a)/v(cmc1)
+alter Vc1 ac = 0
+alter Ic1 ac = 1
+ac dec 40 100k 10g
+let ia = i(Vc1)
+let ti = -ia/(ia + 1)
+let t = (ac9.tv*ti - 1)/(ac9.tv + ti + 2)
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+meas ac fc_cmc1 when tm=1
+meas ac ph_cmc1 find tp when tm=1
+let cmc1_fc_mhz = fc_cmc1/1e6
+let cmc1_pm_deg = 180 + ph_cmc1
+let cmc1_t0_db = db(tm[0])
+print cmc1_pm_deg cmc1_fc_mhz cmc1_t0_db
+alter Ic1 ac = 0
 .endc
 .end

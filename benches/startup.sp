@@ -38,15 +38,17 @@ Vh2    h2    0     pulse({vddd} 0 19.6n 100p 100p 80.5n 100n)
 Vt2    t2    0     pulse(0 {vddd} 20n   100p 100p 79.8n 100n)
 Vr2    r2    0     pulse(0 {vddd} 20n   100p 100p 79.5n 100n)
 Vd0    d0    0     0
+Vhigh  high  0     {vddd}
 Xbh1   hld1  h1    vddd 0 sg13g2_buf_4
 Xbt1   trk1  t1    vddd 0 sg13g2_buf_4
 Xbr1   rst1  r1    vddd 0 sg13g2_buf_4
 Xbh2   hld2  h2    vddd 0 sg13g2_buf_4
 Xbt2   trk2  t2    vddd 0 sg13g2_buf_4
 Xbr2   rst2  r2    vddd 0 sg13g2_buf_4
-Xbd1   dac1  d0    vddd 0 sg13g2_buf_4
+Xbd1   dac1  h1    vddd 0 sg13g2_buf_4
 Xbd2   dac2  d0    vddd 0 sg13g2_buf_4
-Xir1   rstb1 rst1  vddd 0 sg13g2_inv_4
+Xih1   hldb1 hld1  vddd 0 sg13g2_inv_4
+Xit1   trkb1 trk1  vddd 0 sg13g2_inv_4
 Xir2   rstb2 rst2  vddd 0 sg13g2_inv_4
 Xid1   dacb1 dac1  vddd 0 sg13g2_inv_4
 Xid2   dacb2 dac2  vddd 0 sg13g2_inv_4
@@ -55,26 +57,14 @@ Xid2   dacb2 dac2  vddd 0 sg13g2_inv_4
 * Stage 1
 * --------------------------------------------------------------------------
 
-* As in the ota bench: Cf1 stays on the output and the outputs are shorted
-* while the stage tracks. The sub-DAC holds code 0, so the residue is zero.
-Xs1    s1p   s1n   o1p   o1n   cmc1  b_ota1 rst1 vdda 0 ota1
-Xc1    o1p   o1n   cmc1  vcm   b_cm1 trk1 hld1 vdda 0 cmfb_sc
-XR1p   s1p   rst1  vrefn 0    sg13_lv_nmos w=4u  l=0.13u
-XR1n   s1n   rst1  vrefn 0    sg13_lv_nmos w=4u  l=0.13u
-XS1n   o1p   rst1  o1n   0    sg13_lv_nmos w=20u l=0.13u
-XS1p   o1p   rstb1 o1n   vdda sg13_lv_pmos w=20u l=0.13u
-XCf1p  s1n   o1p   cap_cmim w=28.3u l=28.3u
-XCf1n  s1p   o1n   cap_cmim w=28.3u l=28.3u
-XCa1p  s1p   vrefp cap_cmim w=20u l=20u
-XCa1n  s1n   vrefn cap_cmim w=20u l=20u
-XCb1p  s1p   k1p   cap_cmim w=20u l=20u
-XCb1n  s1n   k1n   cap_cmim w=20u l=20u
-XK1pn  k1p   dacb1 vrefn 0    sg13_lv_nmos w=4u  l=0.13u
-XK1pp  k1p   dacb1 vrefp vdda sg13_lv_pmos w=8u  l=0.13u
-XK1nn  k1n   dac1  vrefn 0    sg13_lv_nmos w=4u  l=0.13u
-XK1np  k1n   dac1  vrefp vdda sg13_lv_pmos w=8u  l=0.13u
-Xw1p   s1p   0     cparasitic c=20f
-Xw1n   s1n   0     cparasitic c=20f
+* The drawn core samples vcm on both sides. Its sub-DAC holds d1lo high and
+* d1hi low while the stage holds, one half of Cs at each reference on each
+* side, so the residue is zero. The bench joins the OTA outputs to the
+* feedback and CMFB side and cmc_out to cmc_in, as mdac1 does.
+Xs1    vcm   vcm   trk1  trkb1 hld1  hldb1 rst1
++      dacb1 0     high  dac1  high  dac1  dacb1 0
++      o1p   o1n   o1p   o1n   cmc1  cmc1  b_ota1 b_cm1 vcm vrefp vrefn vdda 0
++      mdac1_core
 
 * load: stage-2 sampling capacitors with their top plates reset to vrefn
 * (the closed bootstrapped switch is left out), sub-ADC2 inputs and wires
