@@ -334,7 +334,10 @@ The table gives the CPU time of one ngspice thread for every bench that
 circuit while six to eight other simulations shared the machine's eight
 cores. Converter and residue times are ngspice's own analysis time
 (``rusage all``), the others the run's wall time. The total column sums
-the corners.
+the corners. The converter and the residue of ``signoff/millrace.toml``
+were timed while that configuration still simulated the stage-1 core as a
+schematic, and have not been timed on the extracted core there. The fault reruns the stability bench, so its time is
+taken from that bench.
 
 .. list-table::
    :header-rows: 1
@@ -369,32 +372,32 @@ the corners.
      - 
      - 24
      - 15 a sample
-   * - ``startup``
-     - 1.9
-     - 1.5
-     - 1.5
-     - 4.9
+   * - ``startup`` (extracted core)
+     - 7.9
+     - 6.9
+     - 7.6
+     - 22.4
      - 30
-   * - ``stability``
-     - 0.3
-     - 0.3
-     - 0.4
-     - 1.0
-     - 20
+   * - ``stability`` (extracted core)
+     - 2.1
+     - 2.8
+     - 2.6
+     - 7.5
+     - 15
    * - ``noise``
      - 0.2
      - 0.2
      - 0.2
      - 0.6
      - 20
-   * - fault ``ota2_zero_resistor`` (stability)
-     - 0.3
-     - 0.3
-     - 0.4
-     - 1.0
-     - 20
+   * - fault ``ota2_zero_resistor`` (stability, extracted core, estimated)
+     - 2.1
+     - 2.8
+     - 2.6
+     - 7.5
+     - 15
 
-The benches of both configurations come to about 284 CPU-minutes, against
+The benches of both configurations come to about 315 CPU-minutes, against
 the 240 that the whole of ``signoff/`` is held to, and the converter bench
 misses its target of 25 minutes a corner (doc/notes/converter-runtime.rst).
 Both stand in ``signoff/pending``. The model bench still to be built is

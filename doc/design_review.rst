@@ -71,8 +71,9 @@ and "not yet run" means that the part it guards is not built.
        about 1.2 us to settle.
      - may fail start-up rows
      - Phases run during reset and the CMFB is sized to settle in 500 ns.
-     - ``startup`` bench at every corner (cm1_settle_ns 279 and cm2_settle_ns at most 419 at every corner); the converter bench
-       starts from a supply ramp.
+     - ``startup`` bench at every corner on the extracted stage-1 core
+       (cm1_settle_ns at most 379 and cm2_settle_ns at most 419); the
+       converter bench starts from a supply ramp.
    * - R6
      - Zero-delay Verilog models of the delay cells remove every
        non-overlap gap in co-simulation.
@@ -165,8 +166,9 @@ and "not yet run" means that the part it guards is not built.
      - The core has separate pins for OTA1's outputs and for the feedback
        and CMFB side, and for the CMFB output and OTA1's cmc input, joined
        in ``mdac1``.
-     - Stability bench on the extracted core: not yet run, because
-       ``signoff/millrace.toml`` still simulates the core as a schematic.
+     - Stability bench on the extracted core at every corner: OTA1's
+       phase margin at least 62.1 deg and the CM loop's 110.7 deg
+       (doc/mdac1_core.rst).
    * - R16
      - The converter bench is a plain deck, so it cannot run the model's
        block decks on the netlists that signoff simulates.

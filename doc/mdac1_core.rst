@@ -184,3 +184,96 @@ counts it.
 The row is met at every corner. The worst deviation is at ss_cold, in the
 middle segment, where the level taken after +0.5 V and the one taken after
 -0.5 V differ by 0.25 mV.
+
+5 Loops on the extracted core
+-----------------------------
+
+``signoff/millrace.toml`` gives the core its layout key, so the
+``stability`` and ``startup`` benches there take it from its extracted
+netlist, and each run's log names only bias, OTA2, the stage-2 CMFB and the
+standard cells as schematics. The stability bench holds the core in hold
+with the sub-DAC at d1lo high and d1hi low, and breaks OTA1's loop between
+outp/outn and sensep/sensen with a series source and a shunt current on each
+side. It breaks the CMFB alone a second time between cmc_out and cmc_in.
+The summing nodes, cmc and the boosted gates of the two feedback switches
+float at DC, so 1 GH chokes give them the levels that charge gives them in
+the circuit. The startup bench joins the pins as ``mdac1`` does and samples
+vcm on both sides.
+
+The table gives each figure on the extracted core next to the figure of
+the earlier bench, which built stage 1 from the schematic OTA, CMFB and
+discrete capacitors without its switches. Each comes from one
+``signoff sim`` run a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - OTA1 phase margin in hold, extracted (deg)
+     - 60
+     - 65.8
+     - 70.6
+     - 62.1
+   * - OTA1 phase margin in hold, schematic (deg)
+     - 60
+     - 69.7
+     - 73.2
+     - 66.4
+   * - OTA1 loop crossover, extracted (MHz)
+     -
+     - 27.4
+     - 28.5
+     - 27.3
+   * - CM loop phase margin at the outputs, extracted (deg)
+     - 45
+     - 110.7
+     - 111.4
+     - 110.8
+   * - CM loop phase margin at the outputs, schematic (deg)
+     - 45
+     - 109.0
+     - 110.1
+     - 108.5
+   * - CMFB phase margin at cmc, extracted (deg)
+     -
+     - 106.2
+     - 106.9
+     - 105.7
+   * - CM start-up, extracted (ns)
+     - 500
+     - 279
+     - 379
+     - 279
+   * - CM start-up, schematic (ns)
+     - 500
+     - 279
+     - 279
+     - 279
+   * - Output common mode at the last sample, extracted (mV)
+     -
+     - 2.6
+     - 8.2
+     - -1.7
+   * - Output common mode at the last sample, schematic (mV)
+     -
+     - 0.3
+     - 4.7
+     - -2.8
+
+Every row is met at every corner. OTA1 loses 3 to 4 deg of phase margin on
+the layout, and ff_hot keeps 2.1 deg above the limit. The start-up figure
+moves in steps of one 100 ns frame. At ss_cold the output common mode rests
+8.2 mV from vcm on the extracted core, against 4.7 mV on the schematic
+bench, so it enters the 10 mV window one frame later.
+
+Two more runs at ff_hot place the loss of phase margin. The same bench
+with the core's schematic gives 66.8 deg at a crossover of 30.4 MHz, so the
+switches that the bench now keeps in the loop cost nothing, and the drawn
+wiring, about 215 fF on each output against the 30 fF estimated, takes the
+4.7 deg. The chokes put the feedback switches' gates 0.85 vdd above their
+input. At 0.81 vdd, the low end of what the switch reaches, the margin is
+62.07 deg against 62.10 deg.

@@ -31,8 +31,10 @@ with the controller co-simulated in Icarus; the schematic view is a block
 bench on the SPICE netlist with estimated wire loads. Each figure is the
 worst over the corners named, from one run of `signoff sim` of that bench
 at each corner on the committed circuit. The stage-1 core is drawn and
-signed off on its own (`signoff/mdac1_core.toml`, see below), while the
-benches of `signoff/millrace.toml` still simulate it as a schematic.
+signed off on its own (`signoff/mdac1_core.toml`, see below). The benches
+of `signoff/millrace.toml` now simulate it from its extracted layout. The
+rows whose view reads extracted core come from such runs, and the others
+from runs before the change.
 
 | row | limit | figure | view | bench, corners | status |
 |---|---|---|---|---|---|
@@ -43,10 +45,10 @@ benches of `signoff/millrace.toml` still simulate it as a schematic.
 | stage-1 residue deviation | 2 mV | 0.035 mV | schematic | residue, all three (worst ss_cold) | met |
 | threshold error, high | +-75 mV | -25.5 to +15.5 mV | schematic, 30 samples | thresholds, tt | met |
 | threshold error, low | +-75 mV | -5.6 to +21.4 mV | schematic, 30 samples | thresholds, tt | met |
-| OTA1 phase margin in hold | 60 deg | 66.4 deg | schematic | stability, all three (worst ff_hot) | met |
+| OTA1 phase margin in hold | 60 deg | 62.1 deg | extracted core | stability, all three (worst ff_hot) | met |
 | OTA2 phase margin in hold | 60 deg | 69.8 deg | schematic | stability, all three (worst ff_hot) | met |
-| CM loop phase margin, stage 1 / 2 | 45 deg | 108.5 / 108.8 deg | schematic | stability, all three | met |
-| CM start-up, stage 1 / 2 | 500 ns | 279 / 419 ns | schematic | startup, all three | met |
+| CM loop phase margin, stage 1 / 2 | 45 deg | 110.7 / 108.8 deg | extracted core / schematic | stability, all three | met |
+| CM start-up, stage 1 / 2 | 500 ns | 379 / 419 ns | extracted core / schematic | startup, all three (worst ss_cold / tt and ff_hot) | met |
 | weights, model against transistors | 2 LSB | | | | the model is not built |
 | model SNDR, INL, DNL, missing codes | | | | | the model is not built |
 | logic bench, reset test, flow and slack | | | | | not built |
@@ -76,7 +78,9 @@ generators; `make layout` writes the GDS under `build/`. Its configuration
 `signoff/mdac1_core.toml` gives zero DRC errors, an LVS match and a residue
 on the extracted core within 0.0097 mV of its lines at tt, 0.140 mV at
 ss_cold and 0.0115 mV at ff_hot against 2 mV, one `signoff sim` run a
-corner (doc/mdac1_core.rst). A planted layout fault, one array unit joined
+corner. On the extracted core OTA1 keeps at least 62.1 deg of phase margin
+in hold and the CM loop 110.7 deg, and the output common mode settles in at
+most 379 ns (doc/mdac1_core.rst). A planted layout fault, one array unit joined
 to the sampling net, fails LVS.
 
 ## Running it
