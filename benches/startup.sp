@@ -38,6 +38,10 @@ Vh2    h2    0     pulse({vddd} 0 19.6n 100p 100p 80.5n 100n)
 Vt2    t2    0     pulse(0 {vddd} 20n   100p 100p 79.8n 100n)
 Vr2    r2    0     pulse(0 {vddd} 20n   100p 100p 79.5n 100n)
 Vd0    d0    0     0
+
+* Stage 1's sub-DAC turns on 2 ns into its hold, after the sampling
+* switches have opened, as s1_dac does in phase_gen.
+Vd1    d1    0     pulse({vddd} 0 79.6n 100p 100p 22.5n 100n)
 Vhigh  high  0     {vddd}
 Xbh1   hld1  h1    vddd 0 sg13g2_buf_4
 Xbt1   trk1  t1    vddd 0 sg13g2_buf_4
@@ -45,7 +49,7 @@ Xbr1   rst1  r1    vddd 0 sg13g2_buf_4
 Xbh2   hld2  h2    vddd 0 sg13g2_buf_4
 Xbt2   trk2  t2    vddd 0 sg13g2_buf_4
 Xbr2   rst2  r2    vddd 0 sg13g2_buf_4
-Xbd1   dac1  h1    vddd 0 sg13g2_buf_4
+Xbd1   dac1  d1    vddd 0 sg13g2_buf_4
 Xbd2   dac2  d0    vddd 0 sg13g2_buf_4
 Xih1   hldb1 hld1  vddd 0 sg13g2_inv_4
 Xit1   trkb1 trk1  vddd 0 sg13g2_inv_4

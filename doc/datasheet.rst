@@ -374,9 +374,9 @@ taken from that bench.
      - 15 a sample
    * - ``startup`` (extracted core)
      - 7.9
-     - 6.9
-     - 7.6
-     - 22.4
+     - 7.7
+     - 7.5
+     - 23.1
      - 30
    * - ``stability`` (extracted core)
      - 2.1
