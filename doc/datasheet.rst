@@ -336,9 +336,12 @@ The table gives the CPU time of one ngspice thread for every bench that
 ``signoff run`` simulates, per corner, from one run of each on the committed
 circuit while six to eight other simulations shared the machine's eight
 cores. Converter and residue times are ngspice's own analysis time
-(``rusage all``), the others the run's wall time. The converter at ss_cold
-was not timed at reltol 1e-4 before CI, and is taken as at tt. The total column sums
-the corners.
+(``rusage all``), the others the run's wall time. The total column sums
+the corners. The converter and the residue of ``signoff/millrace.toml``
+were timed while that configuration still simulated the stage-1 core as a
+schematic, and have not been timed on the extracted core there. The
+converter at ss_cold was not timed at reltol 1e-4, and is taken as at tt.
+The fault reruns the stability bench, so its time is taken from that bench.
 
 .. list-table::
    :header-rows: 1
@@ -373,32 +376,32 @@ the corners.
      - 
      - 24
      - 15 a sample
-   * - ``startup``
-     - 1.9
-     - 1.5
-     - 1.5
-     - 4.9
+   * - ``startup`` (extracted core)
+     - 7.9
+     - 7.7
+     - 7.5
+     - 23.1
      - 30
-   * - ``stability``
-     - 0.3
-     - 0.3
-     - 0.4
-     - 1.0
-     - 20
+   * - ``stability`` (extracted core)
+     - 2.1
+     - 2.8
+     - 2.6
+     - 7.5
+     - 15
    * - ``noise``
      - 0.2
      - 0.2
      - 0.2
      - 0.6
      - 20
-   * - fault ``ota2_zero_resistor`` (stability)
-     - 0.3
-     - 0.3
-     - 0.4
-     - 1.0
-     - 20
+   * - fault ``ota2_zero_resistor`` (stability, extracted core, estimated)
+     - 2.1
+     - 2.8
+     - 2.6
+     - 7.5
+     - 15
 
-The benches of both configurations come to about 347 CPU-minutes, against
+The benches of both configurations come to about 380 CPU-minutes, against
 the 240 that the whole of ``signoff/`` is held to, and the converter bench
 misses its target of 25 minutes a corner (doc/notes/converter-runtime.rst).
 Both stand in ``signoff/pending``. The model bench still to be built is
