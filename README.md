@@ -54,11 +54,12 @@ from runs before the change.
 | logic bench, reset test, flow and slack | | | | | not built |
 
 The project adds rows of its own on the converter bench. The code span is
-at least 1061.75 against 1030, and the smallest non-overlap gap is 385.9 ps
-and the smallest gap at the switches' own gates 361.1 ps against 300 ps, all
-met. The fitted line's offset is within 0.6 LSB, met,
-and its slope is 1.053 to 1.072 codes per ideal LSB against 1.00 to 1.02,
-missed, because the SAR's top-plate parasitic shrinks its LSB.
+at least 1061.75 against 1030, and the smallest non-overlap gap is 384.8 ps
+and the smallest gap at the switches' own gates 360.4 ps against 300 ps, all
+met. The fitted line's offset is within 0.6 LSB, met, and its slope is 1.053
+to 1.072 codes per ideal LSB against 1.00 to 1.02, missed, because the SAR's
+top-plate parasitic shrinks its LSB. These converter figures come from runs
+on the schematic core (datasheet, section 4).
 
 The stretch rows are missed: noise is 143.9 uV rms against 110 uV, and the
 model's SNDR is not built. The converter's own figures at each corner, its
