@@ -181,6 +181,16 @@ activity.
      - 13.2
      - 0.22
 
+The table's runs simulate the stage-1 core as a schematic. With the core
+extracted, as ``signoff/millrace.toml`` now simulates it, the converter at
+reltol 3e-4 gave 0.91 LSB at tt and 0.44 LSB at ff_hot, with w1_hi / w1_lo
+of 272.50 / 271.50 and 274.25 / 273.00 LSB, w2 of 137.25 and 138.00 LSB at
+both ends, a code span of 1073.50 and 1078.25, and a slope of 1.070 and
+1.076. At ss_cold that run stopped on a too-small timestep at 2.59 us,
+after calibration and four conversions, whose raw results lay within one
+SAR code of the schematic core's. The CI run gives the figures at reltol
+1e-4 on the extracted core at every corner.
+
 Both linearity rows are met at every corner. The slope misses the project's
 row, because the SAR's top-plate parasitics shrink its LSB by about 4.5 %
 on top of stage 2's 1.5 % gain surplus, and it stands in ``signoff/pending``
