@@ -24,7 +24,7 @@ option xtrtol=7
 save vinp vinn code wdata caldone dvalid vdda vddd refp refn refcm ibias
 + xadc.s1_rst xadc.s1_trk xadc.s1_hold xadc.s1_dac xadc.s2_rst xadc.s2_trk
 + xadc.s2_hold xadc.s2_dac xadc.sar_trk xadc.sar_clk xadc.xst1.x1p xadc.xst1.x1n xadc.r1p xadc.r1n xadc.r2p xadc.r2n
-+ xadc.xst1.rst xadc.xst2.rst xadc.xst1.xcore.xfbp.gate xadc.xst2.xfbp.gate xadc.xst1.xcore.xsap.gate
++ xadc.xst1.rst xadc.xst2.rst xadc.xst1.xcore.xfbp_gate xadc.xst2.xfbp.gate xadc.xst1.xcore.xsap_gate
 + xadc.xst2.xsap.gate xadc.xsar.xdac.xsp.gate
 + i(vdda) i(vddd) i(vrefp) i(vrefn) i(vvcm)
 * A stop time on a clock edge hung ngspice with d_cosim, so it is 0.3 ns off
@@ -85,9 +85,10 @@ meas tran gap10 trig v(xadc.s2_dac) val=$&vh fall=1 td=2780n targ v(xadc.s2_trk)
 * when its top-plate reset opens (the SAR's when its input switch opens),
 * read where the gate falls through half of vddd. Another switch moves when
 * its gate crosses half its swing: vddd/2 for plain gates, vdd for the
-* boosted gates, which swing from 0 to about vin + vdd.
-meas tran ggap1 trig v(xadc.xst2.rst) val=$&vh fall=1 td=2760n targ v(xadc.xst1.xcore.xfbp.gate) val=$&vb fall=1 td=2760n
-meas tran ggap2 trig v(xadc.xst2.rst) val=$&vh fall=1 td=2760n targ v(xadc.xst1.xcore.xsap.gate) val=$&vh rise=1 td=2760n
+* boosted gates, which swing from 0 to about vin + vdd. Stage 1's switches
+* sit in the extracted core, where a gate is the flat net xfbp_gate.
+meas tran ggap1 trig v(xadc.xst2.rst) val=$&vh fall=1 td=2760n targ v(xadc.xst1.xcore.xfbp_gate) val=$&vb fall=1 td=2760n
+meas tran ggap2 trig v(xadc.xst2.rst) val=$&vh fall=1 td=2760n targ v(xadc.xst1.xcore.xsap_gate) val=$&vh rise=1 td=2760n
 meas tran ggap3 trig v(xadc.xst2.rst) val=$&vh fall=1 td=2760n targ v(xadc.xsar.xdac.xsp.gate) val=$&vh rise=1 td=2760n
 meas tran ggap4 trig v(xadc.xsar.xdac.xsp.gate) val=$&vh fall=1 td=2780n targ v(xadc.xst2.xfbp.gate) val=$&vb fall=1 td=2780n
 meas tran ggap5 trig v(xadc.xsar.xdac.xsp.gate) val=$&vh fall=1 td=2780n targ v(xadc.xst2.xsap.gate) val=$&vh rise=1 td=2780n
