@@ -92,18 +92,18 @@ signoff: rtl synth layout
 check: test signoff
 
 # one calibration and three codes at tt; make converter runs the whole bench
-demo: rtl synth
+demo: rtl synth layout
 	signoff sim signoff/millrace.toml demo --corner tt --out $(BUILD)/demo
 
 # --------------------------------------------------------------------------
 # Runs outside CI
 # --------------------------------------------------------------------------
 
-converter: rtl synth
+converter: rtl synth layout
 	signoff sim signoff/millrace.toml converter --corner tt --out $(BUILD)/converter
 
 # three fixed mismatch seeds of the whole converter at tt
-mismatch: rtl synth
+mismatch: rtl synth layout
 	signoff sim signoff/millrace.toml converter --corner tt --samples 3 --out $(BUILD)/mismatch
 
 # block benches at the corner crossings
