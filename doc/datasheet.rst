@@ -200,6 +200,44 @@ slow process or at 85 C for the fast one, so ss_cold reads the 125 C slow
 library and ff_hot the -40 C fast one, and only the tt power, which the row
 binds, is taken at its own temperature.
 
+``make mismatch`` runs the converter bench at tt with three fixed mismatch
+seeds of the kit's models, which vary the capacitors, the OTAs and the
+comparators. The table gives each seed's figures. Seeds 1 and 3 ran at
+reltol 3e-4 on the schematic core. Seed 2 stopped at 1.29 us on a too-small
+timestep at 3e-4, and its deck was run again at 1e-4 with the same seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - DC linearity (LSB)
+     - w1_hi / w1_lo (LSB)
+     - w2_hi / w2_lo (LSB)
+     - Offset (LSB)
+     - Slope
+   * - 1
+     - 0.97
+     - 269.00 / 269.00
+     - 136.75 / 137.75
+     - -2.17
+     - 1.063
+   * - 2
+     - 0.83
+     - 269.50 / 269.50
+     - 136.75 / 137.00
+     - -1.25
+     - 1.062
+   * - 3
+     - 1.17
+     - 271.50 / 270.25
+     - 137.75 / 137.75
+     - 1.75
+     - 1.068
+
+Calibration keeps the DC error within 2 LSB with every seed. Mismatch moves
+the weights by up to 1.25 LSB and the offset by up to 2.2 LSB, both of which
+calibration and the fitted line absorb.
+
 The stage-1 residue lies within 0.004 mV of its segment lines at tt, 0.035
 mV at ss_cold and 0.005 mV at ff_hot, and moves by at most 0.065 mV with the
 previous level (``residue``). Stage 2 alone lies within 0.006 mV of its
