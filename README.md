@@ -59,7 +59,9 @@ and the smallest gap at the switches' own gates 360.4 ps against 300 ps, all
 met. The fitted line's offset is within 0.6 LSB, met, and its slope is 1.053
 to 1.072 codes per ideal LSB against 1.00 to 1.02, missed, because the SAR's
 top-plate parasitic shrinks its LSB. These converter figures come from runs
-on the schematic core (datasheet, section 4).
+on the schematic core (datasheet, section 4). With three fixed mismatch
+seeds at tt, calibration keeps the DC error at 0.83 to 1.17 LSB
+(`make mismatch`).
 
 The stretch rows are missed: noise is 143.9 uV rms against 110 uV, and the
 model's SNDR is not built. The converter's own figures at each corner, its
