@@ -10,6 +10,7 @@ millrace-adc residue: stage 1 at 16 levels, stage 2 as its load
 * Leaf cells for a configuration that lists only the drawn core; where a
 * configuration lists a cell, its own netlist replaces these.
 .include ../cells/bootstrap_switch.sp
+.include ../cells/sar_switch.sp
 .include ../cells/cmfb_sc.sp
 .include ../cells/ota2.sp
 .include ../cells/comparator.sp

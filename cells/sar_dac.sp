@@ -13,8 +13,8 @@
 * Top-plate sampling
 * --------------------------------------------------------------------------
 
-xsp inp topp trk trkb vdd vss bootstrap_switch
-xsn inn topn trk trkb vdd vss bootstrap_switch
+xsp inp topp trk trkb vdd vss sar_switch
+xsn inn topn trk trkb vdd vss sar_switch
 
 * --------------------------------------------------------------------------
 * Binary array
