@@ -102,11 +102,9 @@ at 100 ns.
 -------------
 
 The table gives the whole converter's figures from the ``converter`` bench
-(transistors, controller co-simulated in Icarus) at each corner, one run a
-corner of the committed circuit. The deck runs at reltol 1e-4. The ss_cold
-column comes from a run at 3e-4, because the run at 1e-4 was left to CI
-(doc/notes/converter-runtime.rst gives both settings side by side at tt and
-ff_hot). The linearity figure is the
+(transistors, controller co-simulated in Icarus) at each corner, one
+``signoff sim`` run a corner of the committed circuit, with the stage-1
+core extracted from its layout and the deck at reltol 1e-4. The linearity figure is the
 largest distance of the twelve DC levels' codes from their fitted line after
 calibration. Power is that of every bench source over eleven whole
 conversions plus the controller's power from OpenSTA with the run's own
@@ -122,79 +120,77 @@ activity.
      - ff_hot
    * - DC linearity (LSB)
      - 2 at tt, 3 at every corner
-     - 0.87
-     - 1.20
-     - 0.59
+     - 0.45
+     - 0.42
+     - 0.42
    * - Power (mW)
      - 4 at tt
-     - 2.36
-     - 1.94
-     - 2.82
+     - 2.42
+     - 2.00
+     - 2.89
    * - of which the controller, OpenSTA (mW)
-     -
+     - 
      - 0.97
-     - 0.79
+     - 0.80
      - 1.18
    * - Weight w1_hi / w1_lo (LSB)
-     -
-     - 270.25 / 270.25
-     - 267.25 / 267.50
-     - 271.50 / 271.50
+     - 
+     - 269.50 / 268.50
+     - 267.75 / 266.75
+     - 270.25 / 269.00
    * - Weight w2_hi / w2_lo (LSB)
-     -
-     - 137.25 / 137.50
+     - 
+     - 135.75 / 135.75
+     - 135.00 / 135.00
      - 136.00 / 136.00
-     - 138.00 / 138.00
    * - Code span, 255 plus the four weights
      - 1030 (design review)
-     - 1070.25
-     - 1061.75
-     - 1074.00
+     - 1064.50
+     - 1059.50
+     - 1066.25
    * - Slope of the fitted line (codes per ideal LSB)
      - 1.00 to 1.02 (project)
-     - 1.066
-     - 1.053
-     - 1.072
+     - 1.0570
+     - 1.0502
+     - 1.0592
    * - Offset of the fitted line (LSB)
      - +-4 (project)
-     - -0.42
-     - -0.58
-     - -0.17
+     - 0.25
+     - 0.01
+     - 0.00
    * - Smallest non-overlap gap in a normal frame (ps)
      - 300
-     - 440.7
-     - 545.8
-     - 384.8
+     - 440.4
+     - 539.6
+     - 384.4
    * - Smallest gap at the switches' own gates (ps)
      - 300
-     - 442.6
-     - 599.7
-     - 360.4
+     - 526.8
+     - 728.6
+     - 420.6
    * - SAR sample to first decision (ns)
      - 4 (design review)
-     - 4.61
-     - 4.41
-     - 4.68
+     - 4.69
+     - 4.56
+     - 4.74
    * - Calibration level, largest change within a pair (uV)
      - 117 (a tenth of an LSB)
-     - 1.00
-     - 13.2
-     - 0.22
+     - 1.60
+     - 16.70
+     - 0.30
 
-The table's runs simulate the stage-1 core as a schematic. With the core
-extracted, as ``signoff/millrace.toml`` now simulates it, the converter at
-reltol 3e-4 gave 0.91 LSB at tt and 0.44 LSB at ff_hot, with w1_hi / w1_lo
-of 272.50 / 271.50 and 274.25 / 273.00 LSB, w2 of 137.25 and 138.00 LSB at
-both ends, a code span of 1073.50 and 1078.25, and a slope of 1.070 and
-1.076. At ss_cold that run stopped on a too-small timestep at 2.59 us,
-after calibration and four conversions, whose raw results lay within one
-SAR code of the schematic core's. The CI run gives the figures at reltol
-1e-4 on the extracted core at every corner.
+Before the SAR's sampling switch was cut from 16 um to 4 um, the CI run of
+the same benches on the extracted core gave 0.91 LSB at worst (tt), a
+slope of 1.063 to 1.076 and a code span of at least 1069.2, and runs on the
+schematic core gave 0.87, 1.20 and 0.59 LSB at tt, ss_cold (reltol 3e-4)
+and ff_hot.
 
 Both linearity rows are met at every corner. The slope misses the project's
-row, because the SAR's top-plate parasitics shrink its LSB by about 4.5 %
-on top of stage 2's 1.5 % gain surplus, and it stands in ``signoff/pending``
-(doc/notes/converter-linearity.rst). The controller's Liberty is the kit's
+row, because the SAR's top-plate parasitics still make it resolve 2.5 to
+3.7 % more codes a volt than 256 codes over +-0.6 V (``sar``, with the 4 um
+switch), on top of stage 2's 1.5 % gain
+surplus, and it stands in ``signoff/pending`` (note "Converter missed its DC
+linearity rows", section 4). The controller's Liberty is the kit's
 at the corner's process and supply. The kit has no library at -40 C for the
 slow process or at 85 C for the fast one, so ss_cold reads the 125 C slow
 library and ff_hot the -40 C fast one, and only the tt power, which the row
@@ -385,10 +381,11 @@ The table gives the CPU time of one ngspice thread for every bench that
 circuit while six to eight other simulations shared the machine's eight
 cores. Converter and residue times are ngspice's own analysis time
 (``rusage all``), the others the run's wall time. The total column sums
-the corners. The converter and the residue of ``signoff/millrace.toml``
-were timed while that configuration still simulated the stage-1 core as a
-schematic, and have not been timed on the extracted core there. The
-converter at ss_cold was not timed at reltol 1e-4, and is taken as at tt.
+the corners. The converter was timed on the extracted core with the 4 um
+SAR switch while two to five other simulations shared the machine. The
+residue of ``signoff/millrace.toml`` was timed while that configuration
+still simulated the stage-1 core as a schematic, and has not been timed on
+the extracted core there.
 The fault reruns the stability bench, so its time is taken from that bench.
 
 .. list-table::
@@ -401,10 +398,10 @@ The fault reruns the stability bench, so its time is taken from that bench.
      - Total (CPU-min)
      - Time-out (min)
    * - ``converter``
-     - 59.8
-     - about 60
-     - 55.3
-     - about 175
+     - 73.6
+     - 78.3
+     - 72.4
+     - 224.3
      - 110
    * - ``residue`` (schematic core)
      - 21.5
@@ -449,7 +446,7 @@ The fault reruns the stability bench, so its time is taken from that bench.
      - 7.5
      - 15
 
-The benches of both configurations come to about 380 CPU-minutes, against
+The benches of both configurations come to about 430 CPU-minutes, against
 the 240 that the whole of ``signoff/`` is held to, and the converter bench
 misses its target of 25 minutes a corner (doc/notes/converter-runtime.rst).
 Both stand in ``signoff/pending``. The model bench still to be built is

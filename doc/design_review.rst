@@ -7,7 +7,8 @@ Design review
 
 The architecture plan was reviewed before design work started, and a second
 set of cases came later. R13 to R18 come from a review of the work after
-the first landing, and R19 was found by the alternating residue bench. The
+the first landing, R19 was found by the alternating residue bench, and R20
+by the converter bench's slope row. The
 table below holds every finding: the case that
 fails, its severity, the fix taken and the test or run that covers it. A run
 named here is a bench of ``signoff/millrace.toml`` unless stated otherwise,
@@ -29,9 +30,9 @@ and "not yet run" means that the part it guards is not built.
      - blocks missing-code row
      - Stage 2 has Cs2 = 1.03 Cf2 (gain 2.03). The SAR's top-plate
        parasitic shrinks its LSB, which adds to the span.
-     - Converter bench, row ``code_span`` of at least 1030 (1070.25 at tt,
-       1061.75 at ss_cold, 1074.00 at ff_hot). Model code-density run: not
-       yet run.
+     - Converter bench, row ``code_span`` of at least 1030 (1064.50 at tt,
+       1059.50 at ss_cold, 1066.25 at ff_hot, extracted stage-1 core, 4 um
+       SAR switch). Model code-density run: not yet run.
    * - R2
      - Weights taken from whole SAR codes are off by up to 1 LSB, which
        costs SNDR margin and the weight rows at random.
@@ -148,8 +149,9 @@ and "not yet run" means that the part it guards is not built.
      - xtrtol = 7 in the converter deck, reset released at
        100 ns, 16 residue levels instead of 31, a time-out on every bench.
      - Converter bench: 55 to 60 minutes a corner at reltol 1e-4 with seven
-       other runs on eight cores, against the 25-minute target, so the
-       target is missed and listed in ``signoff/pending``; reltol 3e-4 took
+       other runs on eight cores on the schematic core, and 72 to 78 minutes
+       on the extracted core with two to five, against the 25-minute
+       target, so the target is missed and listed in ``signoff/pending``; reltol 3e-4 took
        37 to 39 minutes but stopped on a too-small timestep in two runs of
        nine. CPU-minutes of every bench
        in the datasheet, section 6.
@@ -205,3 +207,16 @@ and "not yet run" means that the part it guards is not built.
      - Reset switches 10 um wide in two fingers (doc/notes/residue-ramp.rst).
      - ``residue`` bench with alternating levels: 0.035 mV at ss_cold, with
        0.065 mV of memory.
+   * - R20
+     - The SAR samples on its top plates, so its DAC steps reach the
+       comparator divided by the array plus the top plates' parasitic while
+       the input is not: the converter's slope was 1.063 to 1.076 codes per
+       ideal LSB, and it moved over the corners with the parasitic.
+     - fails the project's slope row
+     - The SAR's sampling switch was cut from 16 um to 4 um. Bottom-plate
+       sampling with boosted bottom switches, which removes the parasitic's
+       share at every corner in the ``sar`` bench, is the next step (note
+       "Bottom-plate sampling in the SAR, tried and set aside").
+     - Converter bench, row ``converter_slope``: 1.0570, 1.0502 and 1.0592
+       at tt, ss_cold and ff_hot, missed and listed in ``signoff/pending``;
+       ``sar`` bench at every corner.

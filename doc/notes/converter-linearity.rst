@@ -70,28 +70,59 @@ and w1_lo both 270.25 LSB at tt).
 4 Slope
 -------
 
-The fitted line has a slope of 1.066 codes per ideal LSB at tt, 1.053 at
-ss_cold and 1.072 at ff_hot (attempt 2), against the project's row of 1.00
-to 1.02. Two factors set it. Stage 2's gain surplus (Cs2 = 1.03 Cf2) gives
-1.015, and the SAR's top-plate parasitics shrink its LSB. With the input
-sampled on the top plates, each DAC step reaches the comparator divided by
-the array plus its parasitic, while the sampled input is not, so the SAR
-resolves about 4.5 % more codes a volt (``sar``, tt). Most of the parasitic
-is the junction capacitance of the two 16 um bootstrapped sampling switches
-and the comparator's input pair.
+With the committed circuit of attempt 2 the fitted line had a slope of
+1.066 codes per ideal LSB at tt, 1.053 at ss_cold and 1.072 at ff_hot,
+against the project's row of 1.00 to 1.02. Two factors set it. Stage 2's
+gain surplus (Cs2 = 1.03 Cf2) gives 1.015, and the SAR's top-plate
+parasitics shrink its LSB. With the input sampled on the top plates, each
+DAC step reaches the comparator divided by the array plus its parasitic,
+while the sampled input is not, so the SAR resolved 3.7 to 4.6 % more codes
+a volt than 256 codes over +-0.6 V (``sar``, all three corners). The
+parasitic is the junction and overlap capacitance of the two bootstrapped
+sampling switches, the comparator's input pair and the wiring.
 
 The slope and the code span of the design review pull against each other.
 The span is 255 plus the four weights, and every weight scales with stage
 2's gain, so a smaller Cs2 lowers both. Scaling the weights by f gives a
 slope of 1.072 f at ff_hot and a span of 255 + 806.75 f at ss_cold. The
 slope row needs f of at most 0.952 and the span of R1 needs f of at least
-0.961, so no trim of Cs2 meets both at every corner. Only a back end whose
-parasitic scales its DAC steps and its sampled input alike, such as
-bottom-plate sampling into the SAR array, removes the 4.5 % without
-touching the span's margin. That change reaches the SAR, its switch drivers
-and its sequencing, and it is not made. The row stands in
-``signoff/pending`` with its figures.
+0.961, so no trim of Cs2 meets both at every corner while the SAR's
+parasitic spreads the slope over the corners.
 
-One attempt on the slope is recorded, the analysis above, which shows that
-no trim of Cs2 meets both rows. No circuit change to the SAR has been run
-yet, so the row is not shown out of reach and stays pending as missed.
+Each attempt on the slope is recorded below with its figure. Slope and span
+come from the ``converter`` bench on the extracted stage-1 core at reltol
+1e-4 unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Slope tt / ss_cold / ff_hot
+     - Code span, lowest
+   * - 1
+     - analysis above: no trim of Cs2 meets the slope and the span
+     - 1.066 / 1.053 / 1.072 (schematic core, ss_cold at 3e-4)
+     - 1061.75 (ss_cold)
+   * - 2
+     - bottom-plate sampling into the SAR array (note "Bottom-plate
+       sampling in the SAR, tried and set aside")
+     - 1.0276 / not run / 1.0276
+     - 1041.50 (tt)
+   * - 3
+     - the SAR's sampling switch cut from 16 um to 4 um (sar_switch)
+     - 1.0570 / 1.0502 / 1.0592
+     - 1059.50 (ss_cold)
+
+Attempt 2 removes the SAR's share and the spread between corners; its
+transmission gates did not track at ss_cold, and the version with boosted
+bottom switches that does track there has only been run in the ``sar``
+bench. With it and a trim of Cs2 by about 0.75 % the slope would come near
+1.020 with a span near 1036, so the row does not look out of reach, and it
+stays pending as missed. Attempt 3 is the committed circuit: the 4 um switch still settles the
+array in its 20 ns of tracking, lowers the slope by 1.0 to 1.7 % against
+the CI run before it (1.063 to 1.076), and also brought the DC error to
+0.42 to 0.45 LSB and the smallest gap at the switches' gates to 420.6 ps
+(ff_hot). In the ``sar`` bench the 4 um switch gives 1.0338, 1.0247 and
+1.0365 at tt, ss_cold and ff_hot, against 1.0447, 1.0365 and 1.0459 with
+16 um, on the scale of the note on bottom-plate sampling.

@@ -177,8 +177,21 @@ the wait is kept. ``cal_done`` rises at 2175 ns.
 5 Result
 --------
 
-The converter bench takes 55 to 60 minutes a corner at reltol 1e-4 with
-seven other runs on the machine (3,321 to 3,586 s of analysis), against the
+On the schematic core the converter bench took 55 to 60 minutes a corner
+at reltol 1e-4 with seven other runs on the machine (3,321 to 3,586 s of analysis), against the
 25-minute target, which is missed and listed in ``signoff/pending``. CI runs
 both configurations side by side, so the bench's time-out is 110 minutes,
 and every other bench has its own.
+
+
+6 Extracted core
+----------------
+
+With the stage-1 core extracted from its layout (wiring capacitance only)
+and the SAR's 4 um sampling switch, one run of the converter bench a corner
+at reltol 1e-4 and xtrtol = 7 counted 60,410 accepted timepoints and 4,415 s
+of analysis at tt, 61,629 and 4,701 s at ss_cold, and 60,228 and 4,341 s at
+ff_hot, with two to five other simulations on the machine. That is about
+25 % more analysis time than the schematic core's 3,586 s at tt for 3 %
+more timepoints: the extra time goes into loading the extracted core's
+devices rather than into more steps. The bench stays above its 25-minute target.

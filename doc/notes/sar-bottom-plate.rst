@@ -12,7 +12,7 @@ The SAR samples stage 2's output on the top plates of its array. Each DAC
 step then reaches the comparator divided by the array plus the top plates'
 parasitic, while the sampled input is not, so the SAR resolves more codes a
 volt than its array ratio gives, and the converter's slope misses its row
-(doc/notes/converter-linearity.rst, section 4). The figure below is the
+(note "Converter missed its DC linearity rows", section 4). The figure below is the
 slope of the nine codes of the ``sar`` bench against their differential
 input, in codes per volt, divided by 213.3 (256 codes over +-0.6 V); with
 the 255 sampling units of a bottom-plate array the ideal is 0.996.
@@ -72,7 +72,69 @@ were met on the way, each found in a ``sar`` run:
      - 1.0045
 
 At tt and ff_hot the 4.5 % is gone and the codes lie within 0.42 codes of
-their line. At ss_cold the input switches do not track.
+their line. At ss_cold the input switches do not track. Each side's eight
+transmission gates were then replaced by NMOS switches of twice the NMOS
+width whose gates share one boosted gate per side (bootstrap_gate, the
+stages' boost path without its main pair), so that every switch sees about
+vdd of gate drive above its input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - SAR
+     - tt
+     - ss_cold
+     - ff_hot
+   * - bottom-plate sampling, boosted bottom switches
+     - 1.0045
+     - 0.9985
+     - 1.0045
+
+Every code lies within 0.55 codes of its line, and the spread between
+corners is 0.6 %, against 0.9 % with top-plate sampling.
+
+The whole converter with the transmission-gate version (drivers widened,
+gates of the first size, the extracted stage-1 core, reltol 1e-4) gave the
+figures below, one ``signoff sim`` run of ``converter`` a corner. ss_cold
+was not run, since the ``sar`` bench had already failed there, and the
+boosted version has not been run in the converter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_hot
+   * - DC linearity (LSB)
+     - 0.40
+     - 0.40
+   * - Slope (codes per ideal LSB)
+     - 1.0276
+     - 1.0276
+   * - Offset (LSB)
+     - -0.50
+     - -0.50
+   * - w1_hi / w1_lo (LSB)
+     - 262.00 / 260.75
+     - 262.25 / 261.00
+   * - w2_hi / w2_lo (LSB)
+     - 131.75 / 132.00
+     - 132.00 / 132.00
+   * - Code span
+     - 1041.50
+     - 1042.25
+   * - Smallest gap at the switches' gates (ps)
+     - 447.0
+     - 364.0
+
+The slope is the same at both corners, so the spread between corners in
+the committed converter's slope came from the SAR's parasitic, not from the
+stages. What is left, 2.8 %, is stage 2's gain surplus (Cs2 = 1.03 Cf2) and
+stage 1's. A trim of Cs2 by 0.75 % would give a slope near 1.020 with a
+code span near 1036 at these two corners, so with bottom-plate sampling
+both rows look reachable. ngspice counted 60,569 and 60,592 accepted
+timepoints and 4,559 and 4,506 s of analysis, against 58,859 to 58,988
+timepoints for the committed circuit (note "Converter bench ran past its time").
 
 3 Cost
 ------
@@ -88,10 +150,13 @@ as long again.
 4 Decision
 ----------
 
-The SAR keeps top-plate sampling. Its bottom plates would need bootstrapped
-switches, like the stages' input switches, to track at ss_cold: one
-bootstrap circuit per side driving the gates of eight NMOS switches, or one
-per plate. That is a new cell with its own overstress check, and it adds to
-a converter bench that already misses its run time, so it was not built.
-The smaller top-plate parasitic is taken instead from the SAR's sampling
-switch (doc/notes/converter-linearity.rst, attempt 4).
+The SAR keeps top-plate sampling in this release. The boosted version
+works in the ``sar`` bench at every corner, but it still needs the whole
+converter at every corner (about 75 minutes a corner with 60,600
+timepoints), a trim of Cs2 by about 0.75 %, the overstress check of its new
+boosted gates, and room in a converter bench that already misses its run
+time; that did not fit here, and it is the next step on the slope row. The
+boosted version is kept as a patch against the committed sources
+(``sar-bottom-plate.patch`` beside this note), not applied. The top-plate
+parasitic is cut meanwhile at the SAR's sampling switch (note "Converter
+missed its DC linearity rows", section 4).

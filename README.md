@@ -27,48 +27,46 @@ for kT/C noise rather than matching.
 
 The table holds the specification's rows and the figure that each bench
 printed, with its view. The transistor view is the whole circuit in ngspice
-with the controller co-simulated in Icarus; the schematic view is a block
-bench on the SPICE netlist with estimated wire loads. Each figure is the
-worst over the corners named, from one run of `signoff sim` of that bench
-at each corner on the committed circuit. The stage-1 core is drawn and
-signed off on its own (`signoff/mdac1_core.toml`, see below). The benches
-of `signoff/millrace.toml` now simulate it from its extracted layout. The
-rows whose view reads extracted core come from such runs, and the others
-from runs before the change.
+with the controller co-simulated in Icarus and the stage-1 core extracted
+from its layout; the schematic view is a block bench on the SPICE netlist
+with estimated wire loads. Each figure is the worst over the corners named.
+The converter's figures come from one run of `signoff sim` at each corner
+on the committed circuit. The rows marked CI come from the clean-clone CI
+run of the previous release, whose circuit differed only in the SAR's
+sampling switch (16 um then, 4 um now); the stage-1 core, OTA1 and the CM
+loops that they measure did not change, and the SAR is only stage 2's load
+there.
 
 | row | limit | figure | view | bench, corners | status |
 |---|---|---|---|---|---|
-| DC linearity at tt | 2 LSB | 0.87 LSB | transistors | converter, tt | met |
-| DC linearity | 3 LSB | 1.20 LSB (ss_cold, reltol 3e-4) | transistors | converter, all three | met |
-| power at tt | 4 mW | 2.36 mW | transistors, controller from OpenSTA | converter, tt | met |
-| input-referred noise | 150 uV rms | 143.9 uV rms | schematic, estimate | noise, all three (worst ff_hot) | met |
-| stage-1 residue deviation | 2 mV | 0.035 mV | schematic | residue, all three (worst ss_cold) | met |
-| threshold error, high | +-75 mV | -25.5 to +15.5 mV | schematic, 30 samples | thresholds, tt | met |
-| threshold error, low | +-75 mV | -5.6 to +21.4 mV | schematic, 30 samples | thresholds, tt | met |
-| OTA1 phase margin in hold | 60 deg | 62.1 deg | extracted core | stability, all three (worst ff_hot) | met |
-| OTA2 phase margin in hold | 60 deg | 69.8 deg | schematic | stability, all three (worst ff_hot) | met |
-| CM loop phase margin, stage 1 / 2 | 45 deg | 110.7 / 108.8 deg | extracted core / schematic | stability, all three | met |
-| CM start-up, stage 1 / 2 | 500 ns | 379 / 419 ns | extracted core / schematic | startup, all three (worst ss_cold / tt and ff_hot) | met |
+| DC linearity at tt | 2 LSB | 0.45 LSB | transistors | converter, tt | met |
+| DC linearity | 3 LSB | 0.45 LSB (tt) | transistors | converter, all three | met |
+| power at tt | 4 mW | 2.42 mW | transistors, controller from OpenSTA | converter, tt | met |
+| input-referred noise | 150 uV rms | 143.9 uV rms | schematic, estimate | noise, all three (worst ff_hot), CI | met |
+| stage-1 residue deviation | 2 mV | 0.135 mV | extracted core | residue, all three (worst ss_cold), CI | met |
+| threshold error, high and low | +-75 mV | -22.0 to +24.3 mV | schematic, 30 samples | thresholds, tt, CI | met |
+| OTA1 phase margin in hold | 60 deg | 62.1 deg | extracted core | stability, all three (worst ff_hot), CI | met |
+| OTA2 phase margin in hold | 60 deg | 69.8 deg | schematic | stability, all three (worst ff_hot), CI | met |
+| CM loop phase margin, stage 1 / 2 | 45 deg | 110.7 / 108.8 deg | extracted core / schematic | stability, all three, CI | met |
+| CM start-up, stage 1 / 2 | 500 ns | 379 / 419 ns | extracted core / schematic | startup, all three, CI | met |
 | weights, model against transistors | 2 LSB | | | | the model is not built |
 | model SNDR, INL, DNL, missing codes | | | | | the model is not built |
 | logic bench, reset test, flow and slack | | | | | not built |
 
 The project adds rows of its own on the converter bench. The code span is
-at least 1061.75 against 1030, and the smallest non-overlap gap is 384.8 ps
-and the smallest gap at the switches' own gates 360.4 ps against 300 ps, all
-met. The fitted line's offset is within 0.6 LSB, met, and its slope is 1.053
-to 1.072 codes per ideal LSB against 1.00 to 1.02, missed, because the SAR's
-top-plate parasitic shrinks its LSB. These converter figures come from runs
-on the schematic core (datasheet, section 4). With three fixed mismatch
-seeds at tt, calibration keeps the DC error at 0.83 to 1.17 LSB
-(`make mismatch`).
+at least 1059.50 against 1030, and the smallest non-overlap gap is 384.4 ps
+and the smallest gap at the switches' own gates 420.6 ps against 300 ps,
+all met. The fitted line's offset is within 0.26 LSB, met, and its slope
+is 1.050 to 1.059 codes per ideal LSB against 1.00 to 1.02, missed, because
+the SAR's top-plate parasitic shrinks its LSB (datasheet, section 4). With
+three fixed mismatch seeds at tt, calibration kept the DC error at 0.83 to
+1.17 LSB (`make mismatch`, run on the schematic core with the 16 um SAR
+switch).
 
 The stretch rows are missed: noise is 143.9 uV rms against 110 uV, and the
 model's SNDR is not built. The converter's own figures at each corner, its
 weights and its run times are in the datasheet (doc/datasheet.rst), and
-everything not met or not built stands in `signoff/pending`. The threshold
-figures come from a run before the OTAs' equalisers were added; the sub-ADC,
-ladder and comparators that they measure did not change.
+everything not met or not built stands in `signoff/pending`.
 
 ## Drawn stage-1 core
 
