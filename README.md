@@ -79,7 +79,9 @@ generators; `make layout` writes the GDS under `build/`. Its configuration
 `signoff/mdac1_core.toml` gives zero DRC errors, an LVS match and a residue
 on the extracted core within 0.0097 mV of its lines at tt, 0.140 mV at
 ss_cold and 0.0115 mV at ff_hot against 2 mV, one `signoff sim` run a
-corner. On the extracted core OTA1 keeps at least 62.1 deg of phase margin
+corner before the SAR's switch was cut to 4 um. With that switch and the
+100 Gohm shunt the core's configuration now uses, the same decks, run by
+hand from the netlists of a CI run, gave 0.0095, 0.1400 and 0.0115 mV. On the extracted core OTA1 keeps at least 62.1 deg of phase margin
 in hold and the CM loop 110.7 deg, and the output common mode settles in at
 most 379 ns (doc/mdac1_core.rst). A planted layout fault, one array unit joined
 to the sampling net, fails LVS.
