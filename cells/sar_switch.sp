@@ -3,13 +3,14 @@
 * ==========================================================================
 
 * The stages' bootstrap_switch with its main pair cut from 16 um to 4 um.
-* The SAR samples its 0.6 pF array for 20 ns, so 4 um (Ron about 330 ohm at
-* ss_cold, 0.2 ns with the array) still settles it 100 time constants over.
-* The pair's junctions and overlaps sit on the top plates, where they are
-* part of the parasitic that shrinks the SAR's LSB against its sampled
-* input, so the pair is kept as small as the tracking allows. The boost
-* path is the stages' own; its lighter gate load boosts the gate a few
-* per cent higher.
+* The 16 um pair has 72 to 86 ohm at ss_cold (switch bench); a quarter of
+* its width is estimated at about four times that, 0.2 ns with the 0.6 pF
+* array, well inside the SAR's 20 ns of tracking. This cell has not been
+* run in the switch bench. The pair's junctions and overlaps sit on the top
+* plates, where they are part of the parasitic that shrinks the SAR's LSB
+* against its sampled input, so the pair is kept small. The boost path
+* below is the stages' own, comments included; its figures were measured
+* with the 16 um pair's gate load.
 .subckt sar_switch vin vout clk clkb vdd vss
 
 * main switch
