@@ -9,12 +9,15 @@ LAYOUT    := $(BUILD)/layout
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LIBERTY   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
+CELLS_UDP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
+MODEL     := model/millrace_model.sv
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl synth layout lvs picture test check demo converter mismatch crossings signoff clean
+.PHONY: all rtl synth layout lvs picture test check demo converter mismatch crossings signoff clean \
+        reset-bench logic-bench
 
 all: rtl synth layout
 
@@ -22,15 +25,30 @@ all: rtl synth layout
 # Logic
 # --------------------------------------------------------------------------
 
-rtl: $(RTL_BUILD)/ctrl_cosim.vvp $(RTL_BUILD)/ctrl_tb.vvp
+rtl: $(RTL_BUILD)/ctrl_cosim.vvp $(RTL_BUILD)/ctrl_tb.vvp $(RTL_BUILD)/reset_tb.vvp $(RTL_BUILD)/logic_tb.vvp
 
 $(RTL_BUILD)/ctrl_cosim.vvp: rtl/ctrl_cosim.sv rtl/millrace_ctrl.sv
 	mkdir -p $(RTL_BUILD)
 	iverilog -g2012 -s ctrl_cosim -o $@ rtl/ctrl_cosim.sv rtl/millrace_ctrl.sv
 
-$(RTL_BUILD)/ctrl_tb.vvp: tests/ctrl_tb.sv rtl/millrace_ctrl.sv
+$(RTL_BUILD)/ctrl_tb.vvp: tests/ctrl_tb.sv rtl/millrace_ctrl.sv $(MODEL)
 	mkdir -p $(RTL_BUILD)
-	iverilog -g2012 -s ctrl_tb -o $@ rtl/millrace_ctrl.sv tests/ctrl_tb.sv
+	iverilog -g2012 -s ctrl_tb -o $@ rtl/millrace_ctrl.sv $(MODEL) tests/ctrl_tb.sv
+
+$(RTL_BUILD)/reset_tb.vvp: tests/reset_tb.sv rtl/millrace_ctrl.sv $(MODEL)
+	mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -s reset_tb -o $@ rtl/millrace_ctrl.sv $(MODEL) tests/reset_tb.sv
+
+$(RTL_BUILD)/logic_tb.vvp: tests/logic_tb.sv rtl/millrace_ctrl.sv $(MODEL)
+	mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -s logic_tb -o $@ rtl/millrace_ctrl.sv $(MODEL) tests/logic_tb.sv
+
+# The kit's cell models use ifnone with edge-sensitive specify paths,
+# which Icarus reports and skips. Those paths carry only timing.
+$(RTL_BUILD)/reset_gate.vvp: tests/reset_tb.sv $(RTL_BUILD)/millrace_ctrl.stat $(MODEL)
+	iverilog -g2012 -s reset_tb -o $@ $(CELLS_UDP) $(CELLS_V) $(RTL_BUILD)/millrace_ctrl.v \
+	  $(MODEL) tests/reset_tb.sv 2> $(RTL_BUILD)/reset_gate.log \
+	  || { cat $(RTL_BUILD)/reset_gate.log; exit 1; }
 
 synth: $(RTL_BUILD)/millrace_ctrl.stat
 
@@ -90,6 +108,16 @@ signoff: rtl synth layout
 	exit $$status
 
 check: test signoff
+
+# Command benches of signoff/millrace.toml. Every run must end in $$finish,
+# so a fatal error, a crash or a missing figure fails the bench.
+reset-bench: $(RTL_BUILD)/reset_tb.vvp $(RTL_BUILD)/reset_gate.vvp
+	@vvp -n $(RTL_BUILD)/reset_tb.vvp
+	@vvp -n $(RTL_BUILD)/reset_gate.vvp +prefix=gate_
+	@vvp -n $(RTL_BUILD)/reset_gate.vvp +prefix=gate_powerup_ +powerup
+
+logic-bench: $(RTL_BUILD)/logic_tb.vvp
+	@vvp -n $(RTL_BUILD)/logic_tb.vvp
 
 # one calibration and three codes at tt; make converter runs the whole bench
 demo: rtl synth layout

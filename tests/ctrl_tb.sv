@@ -7,29 +7,8 @@
 module ctrl_tb;
 
   // ------------------------------------------------------------------------
-  // Pipeline stand-in
+  // Constants
   // ------------------------------------------------------------------------
-
-  // Stage gains and sub-DAC steps differ between hi and lo on purpose, so a
-  // swapped weight or sign shows up in the checks.
-  localparam real VQ         = 1.2 / 1024.0;  // quarter LSB at the SAR, V
-  localparam real G1         = 1.985;
-  localparam real STEP1_HI   = 0.5960;
-  localparam real STEP1_LO   = 0.6035;
-  localparam real OFFSET1    = 0.0011;
-  localparam real G2         = 2.021;
-  localparam real STEP2_HI   = 0.6170;
-  localparam real STEP2_LO   = 0.6215;
-  localparam real OFFSET2    = -0.0023;
-  localparam real SAR_OFFSET = 0.0004;
-  localparam real TH1_HI     = 0.150 + 0.021;
-  localparam real TH1_LO     = -0.150 - 0.013;
-  localparam real TH2_HI     = 0.150 + 0.009;
-  localparam real TH2_LO     = -0.150 - 0.017;
-  localparam real LEVEL_P75  = 0.0752;
-  localparam real LEVEL_N75  = -0.0747;
-  localparam real LEVEL_P150 = 0.1503;
-  localparam real LEVEL_N150 = -0.1496;
 
   localparam int  MIDSCALE   = 512;
   localparam int  W1_NOMINAL = 1040;
@@ -41,8 +20,7 @@ module ctrl_tb;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
-  logic        sar_cmp = 1'b0;
-  logic        d1hi = 1'b0, d1lo = 1'b0, d2hi = 1'b0, d2lo = 1'b0;
+  logic        sar_cmp, d1hi, d1lo, d2hi, d2lo;
   logic [1:0]  wsel = 2'd0;
   logic        seq1, seq2, seq3, sar_en;
   logic        force1, f1hi, f1lo, force2, f2hi, f2lo;
@@ -51,7 +29,15 @@ module ctrl_tb;
   logic        dvalid, cal_done;
   logic [11:0] wdata;
 
+  real         vin = 0.0;
+  logic        upset1 = 1'b0, upset2 = 1'b0;
+
   millrace_ctrl dut (.*);
+
+  // The model's default parameters give stage gains and sub-DAC steps that
+  // differ between hi and lo, so a swapped weight or sign shows up in the
+  // checks.
+  millrace_model model (.*);
 
   always #5 clk = ~clk;
 
@@ -88,9 +74,8 @@ module ctrl_tb;
   bit  ref_cal_done = 0;
   int  valid_count = 0, cal_done_count = 0;
   real worst_code_error = 0.0;
-  real r2_sar = 0.0;
   int  expected_q = MIDSCALE, sar_n = 8, sar_index = 0, sar_tick = 0;
-  bit  last_cmp = 0, sar_active = 0;
+  bit  sar_active = 0;
   logic last_seq1 = 1'b0, last_seq2 = 1'b0, last_seq3 = 1'b0;
   logic [4:0] last_mux = 5'b00001;
   logic [2:0] last_f1 = 3'b000, last_f2 = 3'b000;
@@ -144,16 +129,12 @@ module ctrl_tb;
     return 0;
   endfunction
 
-  function automatic real dac_level(input int code);
-    return real'(code - MIDSCALE) * VQ + SAR_OFFSET;
-  endfunction
-
   // Normal inputs: a ramp past both ends with dither, plus threshold hits
   function automatic real input_level(input int index);
     real base;
     base = -0.66 + 1.32 * real'(index % 97) / 96.0;
-    if (index % 13 == 5) base = TH1_HI + 0.0002 * (next_random() - 0.5);
-    if (index % 13 == 9) base = TH1_LO + 0.0002 * (next_random() - 0.5);
+    if (index % 13 == 5) base = model.stage1.th_hi + 0.0002 * (next_random() - 0.5);
+    if (index % 13 == 9) base = model.stage1.th_lo + 0.0002 * (next_random() - 0.5);
     return base + 0.004 * (next_random() - 0.5);
   endfunction
 
@@ -163,7 +144,6 @@ module ctrl_tb;
 
   task automatic stage1_sample();
     int index, expected_mux, step;
-    bit hi, lo;
 
     index = frame % 4096;
     step = frame_cal_step;
@@ -184,33 +164,13 @@ module ctrl_tb;
       check(!force1, "stage 1 forced in a normal frame");
     end
 
-    case (mux)
-      5'b00010: rec_x[index] = LEVEL_P75;
-      5'b00100: rec_x[index] = LEVEL_N75;
-      5'b01000: rec_x[index] = LEVEL_P150;
-      5'b10000: rec_x[index] = LEVEL_N150;
-      default:  rec_x[index] = input_level(frame);
-    endcase
+    rec_x[index]  = model.stage1.x;
+    rec_d1[index] = code_of(d1hi, d1lo);
+    rec_r1[index] = model.residue1;
+    rec_n[index]  = (rec_cal[index] && rec_step[index] < 8) ? 10 : 8;
 
-    // Comparators, with an inconsistent pair now and then where the residue
-    // stays in range
-    hi = rec_x[index] > TH1_HI;
-    lo = rec_x[index] > TH1_LO;
-    if (frame % 37 == 11 && rec_x[index] > -0.25 && rec_x[index] < 0.25) begin
-      hi = 1'b1;
-      lo = 1'b0;
-    end
-    if (force1) begin
-      hi = f1hi;
-      lo = f1lo;
-    end
-    rec_d1[index] = code_of(hi, lo);
-    rec_r1[index] = G1 * rec_x[index] + OFFSET1
-                  - (rec_d1[index] == 1 ? STEP1_HI : 0.0)
-                  + (rec_d1[index] == -1 ? STEP1_LO : 0.0);
-    rec_n[index] = (rec_cal[index] && rec_step[index] < 8) ? 10 : 8;
-    d1hi <= hi;
-    d1lo <= lo;
+    // Inconsistent stage-2 pair now and then where the residue stays in range
+    upset2 = frame % 41 == 17 && rec_r1[index] > -0.28 && rec_r1[index] < 0.28;
   endtask
 
   // ------------------------------------------------------------------------
@@ -219,7 +179,6 @@ module ctrl_tb;
 
   task automatic stage2_sample();
     int index, step;
-    bit hi, lo;
     index = frame % 4096;
     step = rec_step[index];
 
@@ -231,23 +190,9 @@ module ctrl_tb;
         check(!force2, "stage 2 forced outside steps 0 to 3");
     end
 
-    hi = rec_r1[index] > TH2_HI;
-    lo = rec_r1[index] > TH2_LO;
-    if (frame % 41 == 17 && rec_r1[index] > -0.28 && rec_r1[index] < 0.28) begin
-      hi = 1'b1;
-      lo = 1'b0;
-    end
-    if (force2) begin
-      hi = f2hi;
-      lo = f2lo;
-    end
-    rec_d2[index] = code_of(hi, lo);
-    rec_r2[index] = G2 * rec_r1[index] + OFFSET2
-                  - (rec_d2[index] == 1 ? STEP2_HI : 0.0)
-                  + (rec_d2[index] == -1 ? STEP2_LO : 0.0);
+    rec_d2[index] = code_of(d2hi, d2lo);
+    rec_r2[index] = model.residue2;
     if (in_reset) rec_clean[index] = 0;
-    d2hi <= hi;
-    d2lo <= lo;
   endtask
 
   // ------------------------------------------------------------------------
@@ -272,9 +217,11 @@ module ctrl_tb;
       if (ref_cal_done) begin
         valid_count++;
 
-        // Calibrated code against the stand-in's own transfer; the SAR
+        // Calibrated code against the model's own transfer. The SAR
         // truncates, which moves every code down by half an LSB on average
-        ideal = 512.0 + (G1 * G2 * rec_x[index] + G2 * OFFSET1 + OFFSET2 - SAR_OFFSET) / (4.0 * VQ) - 0.5;
+        ideal = 512.0 + (model.stage1.gain * model.stage2.gain * rec_x[index]
+                         + model.stage2.gain * model.stage1.offset + model.stage2.offset
+                         - model.sar.offset) / (4.0 * model.sar.lsb) - 0.5;
         if (ideal > 1.0 && ideal < 1022.0) begin
           check(expected - ideal < 1.5 && ideal - expected < 1.5,
                 $sformatf("code %0d against %.2f", expected, ideal));
@@ -306,30 +253,23 @@ module ctrl_tb;
     int expected [0:3];
     real truth [0:3];
     expected = '{ref_w1_hi, ref_w1_lo, ref_w2_hi, ref_w2_lo};
-    truth = '{G2 * STEP1_HI / VQ, G2 * STEP1_LO / VQ, STEP2_HI / VQ, STEP2_LO / VQ};
+    truth = '{model.stage2.gain * model.stage1.dac_pos / model.sar.lsb,
+              -model.stage2.gain * model.stage1.dac_neg / model.sar.lsb,
+              model.stage2.dac_pos / model.sar.lsb,
+              -model.stage2.dac_neg / model.sar.lsb};
     for (int i = 0; i < 4; i++) begin
       wsel = i[1:0];
       #0.1;
       got[i] = wdata;
       check(got[i] == expected[i], $sformatf("weight %0d reads %0d, expected %0d", i, got[i], expected[i]));
       check(got[i] - truth[i] < 3.0 && truth[i] - got[i] < 3.0,
-            $sformatf("weight %0d reads %0d against the stand-in's %.2f", i, got[i], truth[i]));
+            $sformatf("weight %0d reads %0d against the model's %.2f", i, got[i], truth[i]));
     end
     $display("weights w1_hi = %0d  w1_lo = %0d  w2_hi = %0d  w2_lo = %0d (quarter LSB)",
              got[0], got[1], got[2], got[3]);
-    $display("stand-in      %.2f  %.2f  %.2f  %.2f", truth[0], truth[1], truth[2], truth[3]);
+    $display("model         %.2f  %.2f  %.2f  %.2f", truth[0], truth[1], truth[2], truth[3]);
     wsel = 2'd0;
   endtask
-
-  // ------------------------------------------------------------------------
-  // SAR comparator
-  // ------------------------------------------------------------------------
-
-  always @(negedge clk)
-    if (sar_en === 1'b1) begin
-      last_cmp = r2_sar > dac_level(q);
-      sar_cmp <= last_cmp;
-    end
 
   // ------------------------------------------------------------------------
   // Cycle checks, 1 ns after each rising edge
@@ -369,6 +309,8 @@ module ctrl_tb;
       mux_change_cycle = -1;
       frame_t = 2;
       if (frame >= 2) correct_sample_pending = 1;
+      vin = input_level(frame);
+      upset1 = 1'b0;
     end else begin
       cycle++;
     end
@@ -413,6 +355,10 @@ module ctrl_tb;
         end
       end
 
+      // Inconsistent stage-1 pair now and then where the residue stays in range
+      if (cycle == 1)
+        upset1 = frame % 37 == 11 && model.x1 > -0.25 && model.x1 < 0.25;
+
       if (cycle == frame_t)
         stage1_sample();
 
@@ -423,7 +369,6 @@ module ctrl_tb;
 
       if (seq3 === 1'b0 && last_seq3 === 1'b1 && frame >= 1) begin
         sar_index  = (frame - 1) % 4096;
-        r2_sar     = rec_r2[sar_index];
         sar_n      = rec_n[sar_index];
         sar_tick   = 0;
         sar_active = 1;
@@ -432,7 +377,7 @@ module ctrl_tb;
         int b;
         sar_tick++;
         b = 10 - sar_tick;
-        if (!last_cmp) expected_q = expected_q & ~(1 << b);
+        if (!sar_cmp) expected_q = expected_q & ~(1 << b);
         if (sar_tick == sar_n) begin
           rec_s[sar_index] = expected_q;
           expected_q = MIDSCALE;
