@@ -14,7 +14,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl synth layout lvs picture test check demo converter mismatch crossings signoff clean
+.PHONY: all rtl synth flow layout lvs picture test check demo converter mismatch crossings signoff clean
 
 all: rtl synth layout
 
@@ -39,6 +39,10 @@ $(RTL_BUILD)/millrace_ctrl.stat: rtl/millrace_ctrl.sv
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/millrace_ctrl.sv; synth -top millrace_ctrl -flatten; \
 	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
 	  tee -o $@ stat -liberty $(LIBERTY); write_verilog -noattr $(RTL_BUILD)/millrace_ctrl.v"
+
+# stock OpenROAD flow of the controller into build/flow, with its figures
+flow:
+	tclsh flow/run.tcl
 
 # --------------------------------------------------------------------------
 # Layout
