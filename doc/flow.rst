@@ -155,5 +155,5 @@ The figures come from one run of ``signoff sim signoff/millrace.toml flow``
 on the committed sources, after ``make rtl synth layout``. The bench took
 4 min 28 s of wall time with about five other jobs on the eight cores. The
 flow took 4.5 min of it (228 s summed over its steps), detailed routing
-2.9 min on two threads, and the two OpenSTA runs about 1 s each. An earlier
-run of the same flow and OpenSTA script gave the same figures.
+2.9 min on two threads, and the two OpenSTA runs about 1 s each. A later
+run of ``make flow`` gave the same figures in 4 min 49 s.
