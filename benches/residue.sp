@@ -120,10 +120,13 @@ xsar r2p r2n sar_trk sar_clk 0 0 0 0 0 0 0 0 0 0 cmp vcm vrefp vrefn vdda 0 sar
 
 .control
 option klu
-save vinp vinn r1p r1n d1hi d1lo
-tran 1n 2105.3n
+save vinp vinn r1p r1n d1hi d1lo r2p r2n d2hi d2lo t75p t37p t37n t75n
+tran 1n 2125.3n
 let vin_diff = v(vinp)-v(vinn)
 let res_diff = v(r1p)-v(r1n)
+let out_diff = v(r2p)-v(r2n)
+let tap37 = v(t37p)-v(t37n)
+let tap75 = v(t75p)-v(t75n)
 
 * residue 0.5 ns before stage 2 samples it, input 1 ns before stage 1 samples
 meas tran vin1 find vin_diff at=524n
@@ -190,6 +193,60 @@ meas tran vin16 find vin_diff at=2024n
 meas tran res16 find res_diff at=2104.5n
 meas tran hi16 find v(d1hi) at=2104.5n
 meas tran lo16 find v(d1lo) at=2104.5n
+
+* calibration levels of the cal mux, from the ladder taps
+meas tran level_p75 find tap37 at=600n
+meas tran level_p150 find tap75 at=600n
+
+* stage-2 output and code 0.5 ns before the SAR samples it, for the model
+meas tran out1 find out_diff at=624.5n
+meas tran hitwo1 find v(d2hi) at=624.5n
+meas tran lotwo1 find v(d2lo) at=624.5n
+meas tran out2 find out_diff at=724.5n
+meas tran hitwo2 find v(d2hi) at=724.5n
+meas tran lotwo2 find v(d2lo) at=724.5n
+meas tran out3 find out_diff at=824.5n
+meas tran hitwo3 find v(d2hi) at=824.5n
+meas tran lotwo3 find v(d2lo) at=824.5n
+meas tran out4 find out_diff at=924.5n
+meas tran hitwo4 find v(d2hi) at=924.5n
+meas tran lotwo4 find v(d2lo) at=924.5n
+meas tran out5 find out_diff at=1024.5n
+meas tran hitwo5 find v(d2hi) at=1024.5n
+meas tran lotwo5 find v(d2lo) at=1024.5n
+meas tran out6 find out_diff at=1124.5n
+meas tran hitwo6 find v(d2hi) at=1124.5n
+meas tran lotwo6 find v(d2lo) at=1124.5n
+meas tran out7 find out_diff at=1224.5n
+meas tran hitwo7 find v(d2hi) at=1224.5n
+meas tran lotwo7 find v(d2lo) at=1224.5n
+meas tran out8 find out_diff at=1324.5n
+meas tran hitwo8 find v(d2hi) at=1324.5n
+meas tran lotwo8 find v(d2lo) at=1324.5n
+meas tran out9 find out_diff at=1424.5n
+meas tran hitwo9 find v(d2hi) at=1424.5n
+meas tran lotwo9 find v(d2lo) at=1424.5n
+meas tran out10 find out_diff at=1524.5n
+meas tran hitwo10 find v(d2hi) at=1524.5n
+meas tran lotwo10 find v(d2lo) at=1524.5n
+meas tran out11 find out_diff at=1624.5n
+meas tran hitwo11 find v(d2hi) at=1624.5n
+meas tran lotwo11 find v(d2lo) at=1624.5n
+meas tran out12 find out_diff at=1724.5n
+meas tran hitwo12 find v(d2hi) at=1724.5n
+meas tran lotwo12 find v(d2lo) at=1724.5n
+meas tran out13 find out_diff at=1824.5n
+meas tran hitwo13 find v(d2hi) at=1824.5n
+meas tran lotwo13 find v(d2lo) at=1824.5n
+meas tran out14 find out_diff at=1924.5n
+meas tran hitwo14 find v(d2hi) at=1924.5n
+meas tran lotwo14 find v(d2lo) at=1924.5n
+meas tran out15 find out_diff at=2024.5n
+meas tran hitwo15 find v(d2hi) at=2024.5n
+meas tran lotwo15 find v(d2lo) at=2024.5n
+meas tran out16 find out_diff at=2124.5n
+meas tran hitwo16 find v(d2hi) at=2124.5n
+meas tran lotwo16 find v(d2lo) at=2124.5n
 
 * level 0 after +0.5 V minus level 0 after -0.5 V
 let memory_mv = 1e3*(res4-res2)

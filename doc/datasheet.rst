@@ -373,7 +373,149 @@ at clock and input edges, where the clock line itself overshoots vdd by up to
 ff_hot (doc/notes/switch-overstress.rst). These stay open items.
 
 
-6 Run times
+6 Model and controller
+----------------------
+
+6.1 Real-number model
+~~~~~~~~~~~~~~~~~~~~~
+
+The model (``model/millrace_model.sv``) carries each stage as its gain, a
+third-order term, its offset, the sub-DAC level of each code, both
+comparator thresholds and its input-referred noise, and the SAR as its LSB,
+its offset and its comparator noise, with fixed seeds. The ``model`` bench
+(``measure/model_bench.tcl``) takes every parameter from its own block runs
+at the same corner, through the corner's header and cell netlists, with the
+stage-1 core extracted:
+
+- ``residue`` gives both stages' transfers. Stage 1 is fitted from its input
+  to its residue at stage 2's sampling instant, and stage 2 from that residue
+  to its own output before the SAR samples it, each with one level per code.
+  The calibration levels are the ladder's taps.
+- ``sar`` gives the SAR's LSB and offset from its nine codes.
+- ``thresholds`` gives the trip points without mismatch, which stage 2
+  shares because both stages use the same sub-ADC cell.
+- ``comparator`` and ``noise`` give the SAR comparator's noise and the
+  sampled and OTA noise of each stage.
+
+The controller (``rtl/millrace_ctrl.sv``) then runs with the model in Icarus
+(``benches/model_tb.sv``): calibration at power-up, a -1 dBFS sine of 1021
+cycles in 2048 samples, and a code-density sine of 131,072 samples that
+overdrives both ends by 2 %. ``measure/sine_fit.tcl`` fits the sine with
+four parameters (IEEE Std 1241-2001, section 4.1.4.3) and
+``measure/code_density.tcl`` takes INL and DNL from the histogram.
+
+The table gives the model's figures, one ``signoff sim`` run of ``model``
+a corner on the committed circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SNDR (dB)
+     - 56 (59 stretch)
+     - 60.46
+     - 58.40
+     - 58.79
+   * - INL (LSB)
+     - 1.5
+     - 0.27
+     - 0.75
+     - 0.70
+   * - Lowest DNL (LSB)
+     - -1
+     - -0.35
+     - -0.33
+     - -0.80
+   * - Missing codes
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Weights w1_hi / w1_lo (LSB)
+     - 
+     - 267.75 / 266.75
+     - 265.00 / 264.00
+     - 268.50 / 267.75
+   * - Weights w2_hi / w2_lo (LSB)
+     - 
+     - 134.75 / 135.00
+     - 133.50 / 133.75
+     - 135.00 / 135.25
+   * - Stage 1 and stage 2 gain
+     - 
+     - 2.0044 / 2.0260
+     - 2.0030 / 2.0263
+     - 2.0051 / 2.0255
+   * - Largest residue off the stage fits (mV)
+     - 
+     - 0.0086 / 0.0059
+     - 0.1346 / 0.0133
+     - 0.0127 / 0.0114
+
+The weights are those that the controller measured with the model. Against
+the converter bench's transistor weights at the same corner (section 4),
+from separate runs, the model's lie 0.75 to 1.75 LSB lower at tt and ff_hot
+and 1.25 to 2.75 LSB lower at ss_cold. The rows that bound this difference
+need both in one bench and are not built. The SNDR stretch row of 59 dB is
+missed at ss_cold and ff_hot.
+
+6.2 Controller
+~~~~~~~~~~~~~~
+
+The ``logic`` bench runs the controller with the model, noise off, through
+calibration and a sweep of 1,500 levels past both ends, with every tenth
+level 10 uV either side of a stage-1 threshold, and compares each code with
+the model's own transfer and the controller's correction worked out in the
+testbench. It also checks the weight read-out in every frame. The ``reset``
+bench checks all 49 output bits for X or Z on every cycle after reset, at
+power-up, during conversion and during calibration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Limit
+     - Result
+   * - ``logic``
+     - failures / checks
+     - 0 / at least 1,000
+     - 0 / 3,013
+   * - ``reset``, RTL
+     - unknown outputs / checks
+     - 0 / at least 100
+     - 0 / 1,393
+   * - ``reset``, netlist of ``make synth``
+     - unknown outputs / checks
+     - 
+     - 60,106 / 1,394
+   * - ``reset``, netlist with the counter given a power-up value
+     - unknown outputs / checks
+     - 
+     - 0 / 1,394
+
+The cycle counter has no reset, because the sequence must keep running
+while ``rst_n`` is low (note "Sequencer counter has no reset"). In four-state
+simulation of the synthesised netlist its unknown start never resolves,
+since the gates pass X where the RTL's ``if`` loads zero, so every output
+stays unknown. Given one count at the first edge, as a powered-up flop has
+one, the netlist is clean. Only the RTL figures are rows.
+
+6.3 Controller layout
+~~~~~~~~~~~~~~~~~~~~~
+
+The controller is placed and routed by the kit's stock OpenROAD flow at 100
+MHz with a 5 % derate (doc/flow.rst). One run of the ``flow`` bench gave
+zero routing and antenna violations, 2.80 ns of setup and 0.19 ns of hold
+slack at the slow corner and 5.04 ns and 0.066 ns at the fast corner, with
+1,299 cells on a core of 47,056 um2.
+
+
+7 Run times
 -----------
 
 The table gives the CPU time of one ngspice thread for every bench that
@@ -456,7 +598,7 @@ benches that no row reads (``switch``, ``comparator``, ``ota``, ``phases``,
 times at tt are 0.2, 0.1, 2.9, 2.6, not timed, 22.3 and not timed minutes.
 
 
-7 Open items
+8 Open items
 ------------
 
 Every item that is not met or not built is listed in ``signoff/pending``,

@@ -32,7 +32,9 @@ and "not yet run" means that the part it guards is not built.
        parasitic shrinks its LSB, which adds to the span.
      - Converter bench, row ``code_span`` of at least 1030 (1064.50 at tt,
        1059.50 at ss_cold, 1066.25 at ff_hot, extracted stage-1 core, 4 um
-       SAR switch). Model code-density run: not yet run.
+       SAR switch). Model code-density run: no missing code and a lowest
+       DNL of -0.35, -0.33 and -0.80 LSB at tt, ss_cold and ff_hot
+       (``model``).
    * - R2
      - Weights taken from whole SAR codes are off by up to 1 LSB, which
        costs SNDR margin and the weight rows at random.
@@ -43,7 +45,8 @@ and "not yet run" means that the part it guards is not built.
      - Converter bench prints the four weights with their fractions
        (at tt: w1_hi 270.25, w1_lo 270.25, w2_hi 137.25, w2_lo 137.50 LSB);
        the controller testbench checks the correction arithmetic with
-       known weights. Model SNDR: not yet run.
+       known weights. Model SNDR with the weights in quarter LSB: 60.46,
+       58.40 and 58.79 dB at tt, ss_cold and ff_hot (``model``).
    * - R3
      - With 375 ohm ladder units a calibration tap charges 2.65 pF with a
        4.5 ns time constant, so the two conversions of a pair sample levels
@@ -111,13 +114,14 @@ and "not yet run" means that the part it guards is not built.
      - The residue is designed to 0.5 mV.
      - ``residue`` bench: 0.004 mV at tt, 0.035 mV at ss_cold and 0.005
        mV at ff_hot, within the 0.5 mV design target at every corner.
-       Model SNDR: not yet run.
+       Model SNDR with the stage fits of the ``residue`` deck: 58.40 dB
+       or more at every corner (``model``).
    * - R10
      - The converter bench may not fit its time.
      - costs CI margin
      - KLU for transients, one thread, a timed 0.5 us slice, minutes set
        from that timing.
-     - Run times in the datasheet, section 6, and
+     - Run times in the datasheet, section 7, and
        doc/notes/converter-runtime.rst. See R13.
    * - R11
      - A rail input puts the boosted gate near 2.5 V and the discharge
@@ -154,7 +158,7 @@ and "not yet run" means that the part it guards is not built.
        target, so the target is missed and listed in ``signoff/pending``; reltol 3e-4 took
        37 to 39 minutes but stopped on a too-small timestep in two runs of
        nine. CPU-minutes of every bench
-       in the datasheet, section 6.
+       in the datasheet, section 7.
    * - R14
      - Once OTA1 is drawn, a fault patched into ``cells/ota1.sp`` no longer
        changes what the benches simulate, and the faults check fails.

@@ -113,6 +113,11 @@ come from the ``converter`` bench on the extracted stage-1 core at reltol
      - the SAR's sampling switch cut from 16 um to 4 um (sar_switch)
      - 1.0570 / 1.0502 / 1.0592
      - 1059.50 (ss_cold)
+   * - 4
+     - bottom-plate sampling with boosted bottom switches
+       (``sar-bottom-plate.patch``), no trim
+     - 1.0276 / 1.0218 / 1.0289
+     - 1037.75 (ss_cold)
 
 Attempt 2 removes the SAR's share and the spread between corners; its
 transmission gates did not track at ss_cold, and the version with boosted
@@ -126,3 +131,30 @@ the CI run before it (1.063 to 1.076), and also brought the DC error to
 (ff_hot). In the ``sar`` bench the 4 um switch gives 1.0338, 1.0247 and
 1.0365 at tt, ss_cold and ff_hot, against 1.0447, 1.0365 and 1.0459 with
 16 um, on the scale of the note on bottom-plate sampling.
+
+Attempt 4 tracks at every corner in the converter as well, with a DC error
+of 0.40, 0.47 and 0.62 LSB, an offset within 0.50 LSB, a code span of
+1041.25, 1037.75 and 1043.00, and smallest gaps at the switches' gates of
+522.3, 721.5 and 415.3 ps at tt, ss_cold and ff_hot (one ``signoff sim``
+run of ``converter`` a corner, extracted core, reltol 1e-4; 60,912
+accepted timepoints and 4,353 s of analysis at ff_hot). The spread of the
+slope over the corners fell to 0.7 %, against 0.9 % in attempt 3.
+
+Its figures settle the trim. In every run so far the span less 255 has
+been 0.996 to 0.998 of 768 times the slope, so a trim that scales every
+weight and the slope by the same factor f (the SAR's codes per volt) keeps
+the span at 255 + 782.75 f at ss_cold and the slope at 1.0289 f at ff_hot.
+The span of R1 needs f of at least 0.9901 and the slope row f of at most
+0.9913, a window of 0.12 %, which the quarter-LSB steps of the weights and
+the run-to-run spread of a code would eat. A trim of Cs2 alone is worse,
+because w2 follows Cs2 while the slope follows only half of it.
+
+The window widens when Cs2 grows and the SAR's codes per volt fall. A 2.5 %
+larger Cs2 raises the slope by about 1.25 % and the span less 255 by about
+1.67 %, and leaving the bottom plates of b2 and b1 (6 of the 255 sampling
+units) out of the sample lowers both by 2.35 % (f = 249/255), without
+moving the DAC steps, because those plates sit at their bits' levels while
+the others track. The prediction is a slope of 1.010 to 1.017 and a span of
+at least 1032 at the three corners, with about 0.27 % of margin on each
+row.
+

@@ -49,9 +49,16 @@ there.
 | OTA2 phase margin in hold | 60 deg | 69.8 deg | schematic | stability, all three (worst ff_hot), CI | met |
 | CM loop phase margin, stage 1 / 2 | 45 deg | 110.7 / 108.8 deg | extracted core / schematic | stability, all three, CI | met |
 | CM start-up, stage 1 / 2 | 500 ns | 379 / 419 ns | extracted core / schematic | startup, all three, CI | met |
-| weights, model against transistors | 2 LSB | | | | the model is not built |
-| model SNDR, INL, DNL, missing codes | | | | | the model is not built |
-| logic bench, reset test, flow and slack | | | | | not built |
+| weights, model against transistors | +-2 LSB | | | | not built: the converter bench does not run the model beside the transistors |
+| model SNDR, -1 dBFS near Nyquist | 56 dB | 58.40 dB | model from block runs | model, all three (worst ss_cold) | met |
+| model INL | 1.5 LSB | 0.75 LSB | model from block runs | model, all three (worst ss_cold) | met |
+| model lowest DNL | -1 LSB | -0.80 LSB | model from block runs | model, all three (worst ff_hot) | met |
+| model missing codes | 0 | 0 | model from block runs | model, all three | met |
+| logic bench failures / checks | 0 / 1,000 | 0 / 3,013 | RTL with the model | logic | met |
+| reset test unknown outputs / checks | 0 / 100 | 0 / 1,393 | RTL | reset | met |
+| flow routing / antenna violations | 0 / 0 | 0 / 0 | stock OpenROAD flow | flow | met |
+| slack, slow setup / hold | 0 ns | 2.80 / 0.19 ns | routed, OpenSTA | flow | met |
+| slack, fast setup / hold | 0 ns | 5.04 / 0.066 ns | routed, OpenSTA | flow | met |
 
 The project adds rows of its own on the converter bench. The code span is
 at least 1059.50 against 1030, and the smallest non-overlap gap is 384.4 ps
@@ -64,7 +71,11 @@ three fixed mismatch seeds at tt, calibration kept the DC error at 0.83 to
 switch).
 
 The stretch rows are missed: noise is 143.9 uV rms against 110 uV, and the
-model's SNDR is not built. The converter's own figures at each corner, its
+model's SNDR is 58.40 dB at ss_cold and 58.79 dB at ff_hot against 59 dB
+(60.46 dB at tt). The model, logic, reset and flow figures come from one
+`signoff sim` run of each bench on the committed sources; the model's
+parameters come from its own block runs at each corner (datasheet,
+section 6). The converter's own figures at each corner, its
 weights and its run times are in the datasheet (doc/datasheet.rst), and
 everything not met or not built stands in `signoff/pending`.
 
@@ -99,6 +110,7 @@ Longer runs, outside CI:
     make converter      # the whole converter bench at tt
     make mismatch       # the converter at tt with three fixed mismatch seeds
     make crossings      # block benches at the corner crossings
+    make flow           # the controller through the stock OpenROAD flow
     make layout         # the stage-1 core's GDS under build/
     make picture        # doc/mdac1_core.png from that GDS
 
@@ -116,7 +128,8 @@ side. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF 
 | ngspice 45 with XSPICE d_cosim | transistor benches, the controller co-simulated through Icarus |
 | Icarus Verilog 13 | the controller's testbench and the co-simulation library |
 | Yosys with read_slang | synthesis of the controller for its cell count and power |
-| OpenSTA | the controller's power |
+| OpenSTA | the controller's power, and its slack at the slow and fast corners after routing |
+| OpenROAD flow scripts under `$FLOW_HOME` | the stock flow that places and routes the controller (`make flow`) |
 | Tcl 8.6 with tcllib | measurement code and its tests |
 | Magic 8.3 | the stage-1 core's layout, from the kit's device generators |
 | KLayout 0.30 | the implant block of the core's resistors, and its picture |
@@ -128,9 +141,11 @@ side. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF 
 |---|---|
 | `cells/` | one subcircuit a file: leaf blocks, the two stages, the SAR and the top level |
 | `rtl/` | the controller, the gap generator's gate view and the co-simulation wrapper |
-| `benches/` | ngspice decks |
-| `measure/` | Tcl measurement code: line fits, log reading, netlist comparison |
-| `tests/` | tcltest files, the controller testbench, `cases/` and `faults/` |
+| `model/` | the real-number model of the analog path |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and run script for the controller |
+| `benches/` | ngspice decks and the model's Icarus testbench |
+| `measure/` | Tcl measurement code: line fits, log reading, netlist comparison, model fits, sine fit, code density, flow reports |
+| `tests/` | tcltest files, the controller's testbenches (calibration, reset, logic), `cases/` and `faults/` |
 | `layout/` | the Magic script of the stage-1 core and its KLayout helpers |
 | `signoff/` | the configuration, the copied lock and `pending` |
 | `doc/` | datasheet, design review and notes on each design failure |
