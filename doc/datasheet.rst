@@ -581,6 +581,24 @@ The fault reruns the stability bench, so its time is taken from that bench.
      - 0.2
      - 0.6
      - 20
+   * - ``model`` (CPU time of the whole command, extracted core)
+     - 38.4
+     - 42.2
+     - 37.5
+     - 118.1
+     - 60
+   * - ``flow`` (wall time on two cores, once)
+     - 4.5
+     - 
+     - 
+     - about 9
+     - 15
+   * - ``logic`` and ``reset`` (once)
+     - under 0.1
+     - 
+     - 
+     - under 0.1
+     - 5
    * - fault ``ota2_zero_resistor`` (stability, extracted core, estimated)
      - 2.1
      - 2.8
@@ -588,11 +606,12 @@ The fault reruns the stability bench, so its time is taken from that bench.
      - 7.5
      - 15
 
-The benches of both configurations come to about 430 CPU-minutes, against
-the 240 that the whole of ``signoff/`` is held to, and the converter bench
-misses its target of 25 minutes a corner (doc/notes/converter-runtime.rst).
-Both stand in ``signoff/pending``. The model bench still to be built is
-held to 10 minutes a corner. The
+The benches of both configurations come to about 560 CPU-minutes, against
+the 240 that the whole of ``signoff/`` is held to, the converter bench
+misses its target of 25 minutes a corner (doc/notes/converter-runtime.rst),
+and the model bench its 10 minutes a corner, because its residue deck
+repeats the residue bench's 16 levels (27 to 31 minutes of wall time with
+its short decks beside it). All three stand in ``signoff/pending``. The
 benches that no row reads (``switch``, ``comparator``, ``ota``, ``phases``,
 ``sar``, ``residue2`` and ``demo``) are not run by ``signoff run``. Their
 times at tt are 0.2, 0.1, 2.9, 2.6, not timed, 22.3 and not timed minutes.
