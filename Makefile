@@ -16,7 +16,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl synth flow layout lvs picture test check demo converter mismatch crossings signoff clean \
+.PHONY: all rtl synth flow layout lvs picture plots test check demo converter mismatch crossings signoff clean \
         reset-bench logic-bench
 
 all: rtl synth layout
@@ -86,6 +86,11 @@ $(LAYOUT)/mdac1_core.gds: layout/mdac1_core.tcl layout/extblock.py cells/bootstr
 	  > $(LAYOUT)/magic.log 2>&1 < /dev/null
 	test -s $@ || { tail -20 $(LAYOUT)/magic.log; exit 1; }
 	klayout -zz -rd gds=$@ -rd areas=$(LAYOUT)/mdac1_core.extblock -r layout/extblock.py
+
+# datasheet plots from one model bench run folder (RUN=...)
+plots:
+	test -n "$(RUN)" || { echo "give RUN=folder of a model bench run" >&2; exit 1; }
+	tclsh doc/plots.tcl $(RUN)
 
 picture: $(LAYOUT)/mdac1_core.gds
 	klayout -zz -rd gds=$< -rd png=doc/mdac1_core.png -rd width=800 -rd height=1000 \

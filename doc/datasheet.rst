@@ -456,6 +456,18 @@ a corner on the committed circuit.
      - 0.1346 / 0.0133
      - 0.0127 / 0.0114
 
+The plots below come from the ``model`` run at tt in the table, drawn by
+``doc/plots.tcl`` with gnuplot from that run's records (``make plots
+RUN=folder``): the output spectrum of the -1 dBFS sine, the DNL and INL of
+the code-density run, and the stage-1 residue of the run's ``residue``
+deck on the extracted core.
+
+.. image:: model_spectrum.png
+
+.. image:: model_linearity.png
+
+.. image:: stage1_residue.png
+
 The weights are those that the controller measured with the model. Against
 the converter bench's transistor weights at the same corner (section 4),
 from separate runs, the model's lie 0.75 to 1.75 LSB lower at tt and ff_hot

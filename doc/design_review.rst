@@ -8,7 +8,8 @@ Design review
 The architecture plan was reviewed before design work started, and a second
 set of cases came later. R13 to R18 come from a review of the work after
 the first landing, R19 was found by the alternating residue bench, and R20
-by the converter bench's slope row. The
+by the converter bench's slope row, and R21 by the reset test of the
+synthesised netlist. The
 table below holds every finding: the case that
 fails, its severity, the fix taken and the test or run that covers it. A run
 named here is a bench of ``signoff/millrace.toml`` unless stated otherwise,
@@ -224,3 +225,15 @@ and "not yet run" means that the part it guards is not built.
      - Converter bench, row ``converter_slope``: 1.0570, 1.0502 and 1.0592
        at tt, ss_cold and ff_hot, missed and listed in ``signoff/pending``;
        ``sar`` bench at every corner.
+   * - R21
+     - The cycle counter has no reset. In four-state simulation of the
+       synthesised netlist its unknown start never resolves, so every
+       output stays unknown (60,106 unknown output samples in the ``reset``
+       bench's netlist run).
+     - simulation only
+     - None in this release: silicon starts the counter at some count and
+       the sequence wraps within one frame. The netlist run is repeated with
+       the counter given a count at the first edge.
+     - ``reset`` bench: 0 unknown outputs in 1,393 cycles on the RTL
+       (row ``reset_unknowns``) and in 1,394 on the netlist given a
+       power-up count; the plain netlist figure is printed beside them.

@@ -113,6 +113,7 @@ Longer runs, outside CI:
     make flow           # the controller through the stock OpenROAD flow
     make layout         # the stage-1 core's GDS under build/
     make picture        # doc/mdac1_core.png from that GDS
+    make plots RUN=dir  # the datasheet's plots from a model bench run folder
 
 `make check` runs the tcltest files, the controller testbench in Icarus and
 `signoff run` on each configuration in `signoff/`, the converter's
@@ -133,6 +134,7 @@ side. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF 
 | Tcl 8.6 with tcllib | measurement code and its tests |
 | Magic 8.3 | the stage-1 core's layout, from the kit's device generators |
 | KLayout 0.30 | the implant block of the core's resistors, and its picture |
+| gnuplot | the datasheet's plots (`make plots`, outside CI) |
 | IHP SG13G2 PDK under `$PDK_ROOT` | models, sg13g2_stdcell, Magic and KLayout technology |
 
 ## Layout of the project
