@@ -7,8 +7,8 @@ Design review
 
 The architecture plan was reviewed before design work started, and a second
 set of cases came later. R13 to R18 come from a review of the work after
-the first landing, R19 was found by the alternating residue bench, and R20
-by the converter bench's slope row, and R21 by the reset test of the
+the first landing, R19 was found by the alternating residue bench, R20
+by the converter bench's slope row and R21 by the reset test of the
 synthesised netlist. The
 table below holds every finding: the case that
 fails, its severity, the fix taken and the test or run that covers it. A run
