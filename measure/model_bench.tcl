@@ -97,36 +97,17 @@ proc make_deck {bench} {
     return $path
 }
 
-# ngspice's exit status is read through a wrapper shell, since exec in the
-# background loses it.
-proc run_decks {benches} {
+proc run_deck {bench} {
     global dir
-    set jobs {}
-    foreach bench $benches {
-        set deck [make_deck $bench]
-        set log [file join $dir model_$bench.log]
-        set status [file join $dir model_$bench.status]
-        file delete $status
-        exec sh -c "ngspice -b '$deck' > '$log' 2>&1; echo \$? > '$status'" &
-        lappend jobs $bench $log $status
+    set deck [make_deck $bench]
+    set log [file join $dir model_$bench.log]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        puts stderr "model: the $bench deck failed ($message), see [file tail $log]"
+        exit 1
     }
-    return $jobs
-}
-
-proc wait_decks {jobs} {
-    foreach {bench log status} $jobs {
-        while {![file exists $status] || [file size $status] == 0} {
-            after 2000
-        }
-        set code [string trim [read_file $status]]
-        if {$code ne "0"} {
-            puts stderr "model: the $bench deck ended with status $code ([file tail $log])"
-            exit 1
-        }
-        if {[regexp -line -nocase {^\s*error\y.*$|^.*timestep too small.*$} [read_file $log] line]} {
-            puts stderr "model: the $bench deck reports '$line'"
-            exit 1
-        }
+    if {[regexp -line -nocase {^\s*error\y.*$|^.*timestep too small.*$} [read_file $log] line]} {
+        puts stderr "model: the $bench deck reports '$line'"
+        exit 1
     }
 }
 
@@ -134,13 +115,10 @@ proc wait_decks {jobs} {
 # Block runs
 # --------------------------------------------------------------------------
 
-# The residue deck runs beside the four short decks, which take a few
-# minutes between them.
-set long [run_decks residue]
-foreach bench {sar thresholds comparator noise} {
-    wait_decks [run_decks $bench]
+# One deck at a time, so that the bench holds one core like the others
+foreach bench {residue sar thresholds comparator noise} {
+    run_deck $bench
 }
-wait_decks $long
 
 # --------------------------------------------------------------------------
 # Stage fits
