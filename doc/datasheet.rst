@@ -504,7 +504,7 @@ power-up, during conversion and during calibration.
    * - ``reset``, netlist of ``make synth``
      - unknown outputs / checks
      - 
-     - 60,106 / 1,394
+     - 60,106 / 1,393
    * - ``reset``, netlist with the counter given a power-up value
      - unknown outputs / checks
      - 
@@ -598,7 +598,7 @@ The fault reruns the stability bench, so its time is taken from that bench.
      - 42.2
      - 37.5
      - 118.1
-     - 60
+     - 100
    * - ``flow`` (wall time on two cores, once)
      - 4.5
      - 
@@ -622,8 +622,8 @@ The benches of both configurations come to about 560 CPU-minutes, against
 the 240 that the whole of ``signoff/`` is held to, the converter bench
 misses its target of 25 minutes a corner (doc/notes/converter-runtime.rst),
 and the model bench its 10 minutes a corner, because its residue deck
-repeats the residue bench's 16 levels (27 to 31 minutes of wall time with
-its short decks beside it). All three stand in ``signoff/pending``. The
+repeats the residue bench's 16 levels (43 minutes of wall time at tt with
+its decks run one after the other). All three stand in ``signoff/pending``. The
 benches that no row reads (``switch``, ``comparator``, ``ota``, ``phases``,
 ``sar``, ``residue2`` and ``demo``) are not run by ``signoff run``. Their
 times at tt are 0.2, 0.1, 2.9, 2.6, not timed, 22.3 and not timed minutes.

@@ -228,7 +228,7 @@ and "not yet run" means that the part it guards is not built.
    * - R21
      - The cycle counter has no reset. In four-state simulation of the
        synthesised netlist its unknown start never resolves, so every
-       output stays unknown (60,106 unknown output samples in the ``reset``
+       output stays unknown (60,106 unknown output bits in the ``reset``
        bench's netlist run).
      - simulation only
      - None in this release: silicon starts the counter at some count and

@@ -15,8 +15,8 @@ allow for.
 The ``reset`` bench now runs that test on the netlist of ``make synth``
 with the kit's cell models as well. From an unknown start the counter never
 resolves there, because its next-state gates pass X where the RTL's ``if``
-loads zero, so all 49 outputs stay unknown (60,106 unknown output samples
-in 1,394 cycles). Given one count at the first edge (``+powerup``), as a
+loads zero, so all 49 outputs stay unknown (60,106 unknown output bits
+in 1,393 checked cycles). Given one count at the first edge (``+powerup``), as a
 powered-up flop has one, the netlist gives no unknown output in 1,394
 cycles and calibrates twice. A reset on the counter, or a load that does
 not depend on its own value, would let four-state simulation pass without
