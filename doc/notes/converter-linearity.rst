@@ -118,6 +118,11 @@ come from the ``converter`` bench on the extracted stage-1 core at reltol
        (``sar-bottom-plate.patch``), no trim
      - 1.0276 / 1.0218 / 1.0289
      - 1037.75 (ss_cold)
+   * - 5
+     - attempt 4 with Cs2 2.5 % larger and the plates of b2 and b1 left
+       out of the SAR's sample
+     - 1.0156 / stopped / 1.0204
+     - 1036.25 (tt)
 
 Attempt 2 removes the SAR's share and the spread between corners; its
 transmission gates did not track at ss_cold, and the version with boosted
@@ -157,4 +162,20 @@ moving the DAC steps, because those plates sit at their bits' levels while
 the others track. The prediction is a slope of 1.010 to 1.017 and a span of
 at least 1032 at the three corners, with about 0.27 % of margin on each
 row.
+
+Attempt 5 came out as predicted at tt, with a slope of 1.0156 and a span
+of 1036.25, but at ff_hot the slope was 1.0204, just above the row, with a
+span of 1038.75, and at ss_cold the run stopped at 2.62 us with "timestep
+too small" (one ``signoff sim`` run of ``converter`` a corner, not
+committed). The DC error was 0.38 and 0.52 LSB. The offset moved to -3.66
+LSB at tt and -3.33 LSB at ff_hot, against the +-4 LSB of its row: the
+plates of b2 and b1 sat at their bits' levels while the others tracked, so
+they no longer balance the midscale charge of the sampling plates (about 3
+LSB). Held at vcm while tracking, they would carry the same charge as a
+sampling plate at zero input, which removes that offset. The ``sar`` bench
+gave 0.9818, 0.9745 and 0.9818 on the scale above (249/255 of attempt 4),
+with every code within 0.49 codes of its line, and the ``stability`` and
+``startup`` benches gave the committed circuit's figures. The next attempt
+holds b2 and b1 at vcm, moves the slope down by a further 0.2 % and needs
+the stop at ss_cold mended.
 

@@ -31,11 +31,10 @@ with the controller co-simulated in Icarus and the stage-1 core extracted
 from its layout; the schematic view is a block bench on the SPICE netlist
 with estimated wire loads. Each figure is the worst over the corners named.
 The converter's figures come from one run of `signoff sim` at each corner
-on the committed circuit. The rows marked CI come from the clean-clone CI
-run of the previous release, whose circuit differed only in the SAR's
-sampling switch (16 um then, 4 um now); the stage-1 core, OTA1 and the CM
-loops that they measure did not change, and the SAR is only stage 2's load
-there.
+on the committed circuit. The rows marked CI come from a clean-clone CI run
+of this release (68.7 minutes of wall time, 407 CPU-minutes), which also
+gave every converter, model, logic, reset and flow figure in the table
+again.
 
 | row | limit | figure | view | bench, corners | status |
 |---|---|---|---|---|---|
