@@ -179,3 +179,10 @@ with every code within 0.49 codes of its line, and the ``stability`` and
 holds b2 and b1 at vcm, moves the slope down by a further 0.2 % and needs
 the stop at ss_cold mended.
 
+The first part of it has run in the ``sar`` bench only: with the two
+plates' switches taking vcm instead of the input while the others track,
+the SAR's own offset fell from -3.60 codes to -0.60 codes at tt and ff_hot
+and from -3.54 to -0.54 codes at ss_cold, with the same 0.9818, 0.9745 and
+0.9818 and every code within 0.49 codes of its line (one run a corner, not
+committed). The converter has not been run with it.
+
