@@ -43,14 +43,14 @@ XR1w   n1a   n1b   0     rppd w=2.6u l=1u
 XC1    t1    n1b   cap_cmim w=40u l=40u
 XT1    t1    vddd  vrefn 0 sg13_lv_nmos w=4u l=0.13u
 
-* stage 2: the stage-1 output, Cs2 + Cf2 = 1.218 pF
+* stage 2: the stage-1 output, Cs2 + Cf2 = 1.24 pF
 XR2w   vcm   n2b   0     rppd w=2.6u l=1u
-XC2    t2    n2b   cap_cmim w=28.5u l=28.5u
+XC2    t2    n2b   cap_cmim w=28.75u l=28.75u
 XT2    t2    vddd  vrefn 0 sg13_lv_nmos w=4u l=0.13u
 
-* SAR: the stage-2 output onto the 0.55 pF top plates
+* SAR: the stage-2 output onto the bottom plates of 249 units, 0.59 pF
 XR3w   vcm   n3b   0     rppd w=2.6u l=1u
-XC3    n3b   vrefn cap_cmim w=19.1u l=19.1u
+XC3    n3b   vrefn cap_cmim w=19.7u l=19.7u
 
 * --------------------------------------------------------------------------
 * Stage 1 in hold
@@ -74,8 +74,8 @@ Xw1n   s1n   0     cparasitic c=20f
 * stage-2 kT/C above; the OTA noise is read across the capacitors.
 Ru1p   o1p   v2p   100 noisy=0
 Ru1n   o1n   v2n   100 noisy=0
-XCl1p  u2p   v2p   cap_cmim w=28.5u l=28.5u
-XCl1n  u2n   v2n   cap_cmim w=28.5u l=28.5u
+XCl1p  u2p   v2p   cap_cmim w=28.75u l=28.75u
+XCl1n  u2n   v2n   cap_cmim w=28.75u l=28.75u
 Ru2p   u2p   vrefn 300 noisy=0
 Ru2n   u2n   vrefn 300 noisy=0
 Xw2p   o1p   0     cparasitic c=40f
@@ -90,17 +90,17 @@ Xo2    s2p   s2n   o2p   o2n   cmc2  b_ota2 0 vdda 0 ota2
 Xc2    o2p   o2n   cmc2  vcm   b_cm2 trk hld vdda 0 cmfb_sc
 XCf2p  s2n   o2p   cap_cmim w=20u l=20u
 XCf2n  s2p   o2n   cap_cmim w=20u l=20u
-XCa2p  s2p   vrefp cap_cmim w=14.35u l=14.35u
-XCb2p  s2p   vrefn cap_cmim w=14.35u l=14.35u
-XCa2n  s2n   vrefp cap_cmim w=14.35u l=14.35u
-XCb2n  s2n   vrefn cap_cmim w=14.35u l=14.35u
+XCa2p  s2p   vrefp cap_cmim w=14.57u l=14.57u
+XCb2p  s2p   vrefn cap_cmim w=14.57u l=14.57u
+XCa2n  s2n   vrefp cap_cmim w=14.57u l=14.57u
+XCb2n  s2n   vrefn cap_cmim w=14.57u l=14.57u
 Xw3p   s2p   0     cparasitic c=15f
 Xw3n   s2n   0     cparasitic c=15f
-* the SAR top plates through its noiseless 100 ohm input switch
+* the SAR's sampling plates through its noiseless 100 ohm input switches
 Ru3p   o2p   v3p   100 noisy=0
 Ru3n   o2n   v3n   100 noisy=0
-XCl2p  v3p   vrefn cap_cmim w=19.1u l=19.1u
-XCl2n  v3n   vrefn cap_cmim w=19.1u l=19.1u
+XCl2p  v3p   vrefn cap_cmim w=19.7u l=19.7u
+XCl2n  v3n   vrefn cap_cmim w=19.7u l=19.7u
 Xw4p   o2p   0     cparasitic c=25f
 Xw4n   o2n   0     cparasitic c=25f
 Es2    m2    0     value={v(v3p) - v(v3n)}

@@ -84,8 +84,8 @@ Xw1n   s1n   0     cparasitic c=20f
 
 * load: stage-2 sampling capacitors with their top plates reset to vrefn
 * (the closed bootstrapped switch is left out), sub-ADC2 inputs and wires
-XCl1p  t2p   o1p   cap_cmim w=28.5u l=28.5u
-XCl1n  t2n   o1n   cap_cmim w=28.5u l=28.5u
+XCl1p  t2p   o1p   cap_cmim w=28.75u l=28.75u
+XCl1n  t2n   o1n   cap_cmim w=28.75u l=28.75u
 XT2p   t2p   vddd  vrefn 0    sg13_lv_nmos w=4u  l=0.13u
 XT2n   t2n   vddd  vrefn 0    sg13_lv_nmos w=4u  l=0.13u
 Xw2p   o1p   0     cparasitic c=40f
@@ -103,10 +103,10 @@ XS2n   o2p   rst2  o2n   0    sg13_lv_nmos w=20u l=0.13u
 XS2p   o2p   rstb2 o2n   vdda sg13_lv_pmos w=20u l=0.13u
 XCf2p  s2n   o2p   cap_cmim w=20u l=20u
 XCf2n  s2p   o2n   cap_cmim w=20u l=20u
-XCa2p  s2p   vrefp cap_cmim w=14.35u l=14.35u
-XCa2n  s2n   vrefn cap_cmim w=14.35u l=14.35u
-XCb2p  s2p   k2p   cap_cmim w=14.35u l=14.35u
-XCb2n  s2n   k2n   cap_cmim w=14.35u l=14.35u
+XCa2p  s2p   vrefp cap_cmim w=14.57u l=14.57u
+XCa2n  s2n   vrefn cap_cmim w=14.57u l=14.57u
+XCb2p  s2p   k2p   cap_cmim w=14.57u l=14.57u
+XCb2n  s2n   k2n   cap_cmim w=14.57u l=14.57u
 XK2pn  k2p   dacb2 vrefn 0    sg13_lv_nmos w=4u  l=0.13u
 XK2pp  k2p   dacb2 vrefp vdda sg13_lv_pmos w=8u  l=0.13u
 XK2nn  k2n   dac2  vrefn 0    sg13_lv_nmos w=4u  l=0.13u
@@ -114,9 +114,9 @@ XK2np  k2n   dac2  vrefp vdda sg13_lv_pmos w=8u  l=0.13u
 Xw3p   s2p   0     cparasitic c=15f
 Xw3n   s2n   0     cparasitic c=15f
 
-* load: SAR array top plates, SAR comparator input and wires
-XCl2p  o2p   vrefn cap_cmim w=19.1u l=19.1u
-XCl2n  o2n   vrefn cap_cmim w=19.1u l=19.1u
+* load: SAR sampling plates, switch junctions and wires
+XCl2p  o2p   vrefn cap_cmim w=19.7u l=19.7u
+XCl2n  o2n   vrefn cap_cmim w=19.7u l=19.7u
 Xw4p   o2p   0     cparasitic c=25f
 Xw4n   o2n   0     cparasitic c=25f
 

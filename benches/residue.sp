@@ -11,6 +11,7 @@ millrace-adc residue: stage 1 at 16 levels, stage 2 as its load
 * configuration lists a cell, its own netlist replaces these.
 .include ../cells/bootstrap_switch.sp
 .include ../cells/sar_switch.sp
+.include ../cells/bootstrap_gate.sp
 .include ../cells/cmfb_sc.sp
 .include ../cells/ota2.sp
 .include ../cells/comparator.sp

@@ -109,10 +109,10 @@ vf2lo f2lo 0 pwl(0 0 1455.05n 0 1455.15n {vddd} 1655.05n {vddd} 1655.15n 0
 * Each frame runs the successive approximation of the residue sampled at
 * its edge 2, bit by bit at edges 3 to 9, and returns to midscale at the
 * next edge 0. The array therefore meets stage 2 with the previous
-* conversion on its top plates, and the references carry the code-dependent
-* kick of the return to midscale. Codes are the ideal ones for a gain of
-* 2.03 and a step of 0.618 V, and frames before the first conversion repeat
-* its code.
+* conversion on its bottom plates, and the references carry the
+* code-dependent kick of the return to midscale. Codes are the ideal ones
+* for a gain of 2.03 and a step of 0.618 V, within two codes of the present
+* stage 2's, and frames before the first conversion repeat its code.
 * The SAR comparator is not clocked (sar_en low) to save run time, because
 * it is cut off from stage 2 whenever it would decide.
 vq9 q9 0 pwl(0 0 100n {vddd} 135.05n {vddd} 135.15n 0 205.05n 0

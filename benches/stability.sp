@@ -60,8 +60,8 @@ Ic1    0     cmc1  dc 0 ac 0
 * Stage-2 sampling capacitors, top plates reset to vrefn, as the load; the
 * closed bootstrapped input switch is left out. Sub-ADC2 inputs and wires
 * are estimated as 40 fF per side.
-XCl1p  t2p   o1p   cap_cmim w=28.5u l=28.5u
-XCl1n  t2n   o1n   cap_cmim w=28.5u l=28.5u
+XCl1p  t2p   o1p   cap_cmim w=28.75u l=28.75u
+XCl1n  t2n   o1n   cap_cmim w=28.75u l=28.75u
 XRs2p  t2p   vddd  vrefn 0 sg13_lv_nmos w=4u l=0.13u
 XRs2n  t2n   vddd  vrefn 0 sg13_lv_nmos w=4u l=0.13u
 Xw2p   o1p   0     cparasitic c=40f
@@ -97,20 +97,20 @@ Ii2p   0     o2p   dc 0 ac 0
 Ii2n   0     o2n   dc 0 ac 0
 Xc2    o2p   o2n   cmc2  vcm   b_cm2 trk hld vdda 0 cmfb_sc
 
-* Cf2 = 0.6 pF and Cs2 halves of 0.309 pF
+* Cf2 = 0.6 pF and Cs2 halves of 0.32 pF
 XCf2p  s2n   o2p   cap_cmim w=20u l=20u
 XCf2n  s2p   o2n   cap_cmim w=20u l=20u
-XCa2p  s2p   vrefp cap_cmim w=14.35u l=14.35u
-XCb2p  s2p   vrefn cap_cmim w=14.35u l=14.35u
-XCa2n  s2n   vrefp cap_cmim w=14.35u l=14.35u
-XCb2n  s2n   vrefn cap_cmim w=14.35u l=14.35u
+XCa2p  s2p   vrefp cap_cmim w=14.57u l=14.57u
+XCb2p  s2p   vrefn cap_cmim w=14.57u l=14.57u
+XCa2n  s2n   vrefp cap_cmim w=14.57u l=14.57u
+XCb2n  s2n   vrefn cap_cmim w=14.57u l=14.57u
 Xw3p   s2p   0     cparasitic c=15f
 Xw3n   s2n   0     cparasitic c=15f
 
-* SAR array top plates (0.55 pF per side) with their bottom plates on the
-* references; SAR comparator input and wires estimated as 25 fF per side.
-XCl2p  o2p   vrefn cap_cmim w=19.1u l=19.1u
-XCl2n  o2n   vrefn cap_cmim w=19.1u l=19.1u
+* SAR sampling plates (249 units, 0.59 pF per side) with their top plates
+* on vcm; switch junctions and wires estimated as 25 fF per side.
+XCl2p  o2p   vrefn cap_cmim w=19.7u l=19.7u
+XCl2n  o2n   vrefn cap_cmim w=19.7u l=19.7u
 Xw4p   o2p   0     cparasitic c=25f
 Xw4n   o2n   0     cparasitic c=25f
 

@@ -1,6 +1,6 @@
-switch: bootstrapped switch on-resistance, terminal voltages and power
+switch: bootstrapped switches on-resistance, terminal voltages and power
 * ==========================================================================
-* switch.sp  Bootstrapped switch Ron, stress and power
+* switch.sp  Ron, stress and power of the bootstrapped switches
 * ==========================================================================
 
 * --------------------------------------------------------------------------
@@ -57,12 +57,58 @@ Rpin   pwrsrc pwrin 100
 Xpwr   pwrin pwrout clk clkb vpwr 0 bootstrap_switch
 Cpwr   pwrout 0 1.2p
 
+* --------------------------------------------------------------------------
+* SAR bottom switches: rail inputs, 0 V for three conversions, then vdd
+* --------------------------------------------------------------------------
+
+* One side of the SAR array as sar_dac draws it: a boosted gate on its own
+* clock pair and supply, and eight NMOS switches into their plates. The
+* plates of b2 and b1 take vcm through their own boosted gate, which
+* follows vcm. The top plate is held on vcm. The bit drivers, which take
+* the plates to vrefn or vrefp after the switches open, are left out, so a
+* plate thrown below vss as its switch opens stays there until the next
+* sample.
+Vgrail grail 0 {vdd}
+Vgcm   gcm   0 {vcm}
+Xgbuf  gclk  ph   vddd 0 sg13g2_buf_2
+Xginv  gclkb gclk vddd 0 sg13g2_inv_2
+Xwgc   gclk  0   cparasitic c=10f
+Xwgcb  gclkb 0   cparasitic c=10f
+
+Vgin   gatesrc 0 pwl(0 0 295n 0 295.5n {vdd})
+Rgin   gatesrc gin 100
+Xgate  gin   bg  gclk gclkb grail 0 bootstrap_gate
+Xgatem gcm   bgm gclk gclkb grail 0 bootstrap_gate
+
+Xgs9   gin bg gp9 0 sg13_lv_nmos w=8u   l=0.13u
+Xgs8   gin bg gp8 0 sg13_lv_nmos w=4u   l=0.13u
+Xgs7   gin bg gp7 0 sg13_lv_nmos w=2u   l=0.13u
+Xgs6   gin bg gp6 0 sg13_lv_nmos w=1u   l=0.13u
+Xgs5   gin bg gp5 0 sg13_lv_nmos w=0.6u l=0.13u
+Xgs4   gcm bgm gp4 0 sg13_lv_nmos w=0.6u l=0.13u
+Xgs3   gcm bgm gp3 0 sg13_lv_nmos w=0.6u l=0.13u
+Xgs2   gin bg gp2 0 sg13_lv_nmos w=0.6u l=0.13u
+
+Xgc9   gcm gp9 cap_cmim w=1.2u l=1.2u m=128
+Xgc8   gcm gp8 cap_cmim w=1.2u l=1.2u m=64
+Xgc7   gcm gp7 cap_cmim w=1.2u l=1.2u m=32
+Xgc6   gcm gp6 cap_cmim w=1.2u l=1.2u m=16
+Xgc5   gcm gp5 cap_cmim w=1.2u l=1.2u m=8
+Xgc4   gcm gp4 cap_cmim w=1.2u l=1.2u m=4
+Xgc3   gcm gp3 cap_cmim w=1.2u l=1.2u m=2
+Xgc2   gcm gp2 cap_cmim w=1.2u l=1.2u m=1
+Xwg9   gp9 0 cparasitic c=6f
+Xwg8   gp8 0 cparasitic c=3f
+
 .control
 set num_threads=1
 save v(ronin) v(ronout) v(pedsrc) v(pedout) i(vimeas) i(vpwr)
 + v(railin) v(railout) v(clk) v(clkb) v(vrail) v(vpwr)
 + v(xrail.gate) v(xrail.top) v(xrail.bot) v(xrail.pg) v(xrail.q)
 + v(xrail.n1) v(xrail.mid)
++ v(gin) v(bg) v(bgm) v(gclk) v(gclkb) v(grail) v(gcm)
++ v(gp9) v(gp8) v(gp7) v(gp6) v(gp5) v(gp4) v(gp3) v(gp2)
++ v(xgate.top) v(xgate.bot) v(xgate.pg) v(xgate.q) v(xgate.n1) v(xgate.mid)
 tran 50p 700n
 let vdrop = v(ronin) - v(ronout)
 
@@ -207,6 +253,122 @@ echo clock_peak_v = $&clkpk
 * boosted gate to substrate while the channel is on
 let gb = vecmax(ngate)
 echo gate_bulk_v = $&gb
+
+* --------------------------------------------------------------------------
+* Terminal pairs of the SAR's boosted gate and bottom switches
+* --------------------------------------------------------------------------
+
+let nin   = v(gin)
+let ngate = v(bg)
+let ntop  = v(xgate.top)
+let nbot  = v(xgate.bot)
+let npg   = v(xgate.pg)
+let nq    = v(xgate.q)
+let nn1   = v(xgate.n1)
+let nmid  = v(xgate.mid)
+let nclk  = v(gclk)
+let nclkb = v(gclkb)
+let nvdd  = v(grail)
+let ncm   = v(gcm)
+let ngm   = v(bgm)
+let np9   = v(gp9)
+let np8   = v(gp8)
+let np7   = v(gp7)
+let np6   = v(gp6)
+let np5   = v(gp5)
+let np4   = v(gp4)
+let np3   = v(gp3)
+let np2   = v(gp2)
+let oxmax  = 0
+let dsmax  = 0
+let wlmax  = 0
+let submax = 0
+
+* bootstrap_gate, as drain gate source bulk, in the cell's order
+let oxmax  = mx(oxmax, oxide(nvdd, ngate, ntop))
+let dsmax  = mx(dsmax, channel(nvdd, ntop))
+let wlmax  = mx(wlmax, well(nvdd, ntop, ntop))
+let submax = mx(submax, nwell(ntop))
+let oxmax  = mx(oxmax, oxide(nbot, nclkb, nzero))
+let dsmax  = mx(dsmax, channel(nbot, nzero))
+let submax = mx(submax, ndiff(nbot, nzero))
+let oxmax  = mx(oxmax, oxide(nbot, ngate, nin))
+let dsmax  = mx(dsmax, channel(nbot, nin))
+let submax = mx(submax, ndiff(nbot, nin))
+let oxmax  = mx(oxmax, oxide(ngate, npg, ntop))
+let dsmax  = mx(dsmax, channel(ngate, ntop))
+let wlmax  = mx(wlmax, well(ngate, ntop, ntop))
+let oxmax  = mx(oxmax, oxide(npg, nclk, nvdd))
+let dsmax  = mx(dsmax, channel(npg, nvdd))
+let wlmax  = mx(wlmax, well(npg, nvdd, nvdd))
+let submax = mx(submax, nwell(nvdd))
+let oxmax  = mx(oxmax, oxide(npg, nclk, nbot))
+let dsmax  = mx(dsmax, channel(npg, nbot))
+let submax = mx(submax, ndiff(npg, nbot))
+let oxmax  = mx(oxmax, oxide(npg, ngate, nbot))
+let dsmax  = mx(dsmax, channel(npg, nbot))
+let submax = mx(submax, ndiff(npg, nbot))
+let oxmax  = mx(oxmax, oxide(nq, npg, nvdd))
+let dsmax  = mx(dsmax, channel(nq, nvdd))
+let wlmax  = mx(wlmax, well(nq, nvdd, ntop))
+let oxmax  = mx(oxmax, oxide(ngate, ngate, nq))
+let dsmax  = mx(dsmax, channel(ngate, nq))
+let wlmax  = mx(wlmax, well(ngate, nq, ntop))
+let oxmax  = mx(oxmax, oxide(ngate, ntop, nn1))
+let dsmax  = mx(dsmax, channel(ngate, nn1))
+let submax = mx(submax, ndiff(ngate, nn1))
+let oxmax  = mx(oxmax, oxide(nn1, npg, nmid))
+let dsmax  = mx(dsmax, channel(nn1, nmid))
+let submax = mx(submax, ndiff(nn1, nmid))
+let oxmax  = mx(oxmax, oxide(nmid, nclkb, nzero))
+let dsmax  = mx(dsmax, channel(nmid, nzero))
+let submax = mx(submax, ndiff(nmid, nzero))
+let oxmax  = mx(oxmax, oxide(nmid, nclk, nbot))
+let dsmax  = mx(dsmax, channel(nmid, nbot))
+let submax = mx(submax, ndiff(nmid, nbot))
+
+* bottom switches, plate first
+let oxcm = 0
+let oxmax  = mx(oxmax, oxide(np9, ngate, nin))
+let dsmax  = mx(dsmax, channel(np9, nin))
+let submax = mx(submax, ndiff(np9, nin))
+let oxmax  = mx(oxmax, oxide(np8, ngate, nin))
+let dsmax  = mx(dsmax, channel(np8, nin))
+let submax = mx(submax, ndiff(np8, nin))
+let oxmax  = mx(oxmax, oxide(np7, ngate, nin))
+let dsmax  = mx(dsmax, channel(np7, nin))
+let submax = mx(submax, ndiff(np7, nin))
+let oxmax  = mx(oxmax, oxide(np6, ngate, nin))
+let dsmax  = mx(dsmax, channel(np6, nin))
+let submax = mx(submax, ndiff(np6, nin))
+let oxmax  = mx(oxmax, oxide(np5, ngate, nin))
+let dsmax  = mx(dsmax, channel(np5, nin))
+let submax = mx(submax, ndiff(np5, nin))
+let oxcm   = mx(oxcm, oxide(np4, ngm, ncm))
+let dsmax  = mx(dsmax, channel(np4, ncm))
+let submax = mx(submax, ndiff(np4, ncm))
+let oxcm   = mx(oxcm, oxide(np3, ngm, ncm))
+let dsmax  = mx(dsmax, channel(np3, ncm))
+let submax = mx(submax, ndiff(np3, ncm))
+let oxmax  = mx(oxmax, oxide(np2, ngate, nin))
+let dsmax  = mx(dsmax, channel(np2, nin))
+let submax = mx(submax, ndiff(np2, nin))
+let oxmax  = mx(oxmax, oxcm)
+
+* The switches on vcm get their own oxide figure. The gate that follows
+* vcm is the cell checked above with a constant 0.6 V input, inside the
+* 0 V to vdd that its devices were checked for.
+let pairmax = mx(mx(oxmax, dsmax), wlmax)
+echo gate_max_pair_v = $&pairmax
+echo gate_max_oxide_v = $&oxmax
+echo gate_max_vds_v = $&dsmax
+echo gate_max_well_v = $&wlmax
+echo gate_substrate_v = $&submax
+echo gate_vcm_oxide_v = $&oxcm
+let clkpk = mx(vecmax(nclk), vecmax(nclkb))
+echo gate_clock_peak_v = $&clkpk
+let gatepk = vecmax(ngate)
+echo gate_boost_peak_v = $&gatepk
 
 * supply power of one switch over five conversions
 meas tran ipwr avg i(vpwr) from=100n to=600n

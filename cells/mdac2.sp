@@ -36,17 +36,18 @@ xadc inp inn t75p t75n cmpck c2hi c2lo vdd vss subadc
 * --------------------------------------------------------------------------
 
 * Half the stage-1 unit (0.3 pF), with Cf2 two units and each Cs2 half one
-* unit plus a 9 fF trim. Cs2 = 1.03 Cf2 gives stage 2 a gain of 2.03, the
-* surplus that keeps the end codes.
+* unit plus an 18 fF trim. Cs2 = 1.061 Cf2 gives stage 2 a gain of 2.061.
+* The surplus keeps the end codes, and it is larger than the plan's 1.03
+* because the SAR samples only 249 of its 255 units.
 xcap  gp bap cap_cmim w=14.14u l=14.14u
-xctap gp bap cap_cmim w=2.4u l=2.4u
+xctap gp bap cap_cmim w=3.44u l=3.44u
 xcbp  gp bbp cap_cmim w=14.14u l=14.14u
-xctbp gp bbp cap_cmim w=2.4u l=2.4u
+xctbp gp bbp cap_cmim w=3.44u l=3.44u
 xcfp  gp bfp cap_cmim w=14.14u l=14.14u m=2
 xcan  gn ban cap_cmim w=14.14u l=14.14u
-xctan gn ban cap_cmim w=2.4u l=2.4u
+xctan gn ban cap_cmim w=3.44u l=3.44u
 xcbn  gn bbn cap_cmim w=14.14u l=14.14u
-xctbn gn bbn cap_cmim w=2.4u l=2.4u
+xctbn gn bbn cap_cmim w=3.44u l=3.44u
 xcfn  gn bfn cap_cmim w=14.14u l=14.14u m=2
 
 xsap inp bap trk trkb vdd vss bootstrap_switch

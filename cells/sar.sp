@@ -14,7 +14,7 @@ xdtrk  trk   sar_trk vdd vss sg13g2_buf_2
 xdtrkb trkb  trk     vdd vss sg13g2_inv_2
 xdclk  clk   sar_clk vdd vss sg13g2_buf_2
 
-xdac inp inn topp topn trk trkb q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vrefp vrefn vdd vss
+xdac inp inn topp topn trk trkb q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vcm vrefp vrefn vdd vss
 + sar_dac
 
 * The second input pair has no threshold to add, so both its gates sit on vcm.

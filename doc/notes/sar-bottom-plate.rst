@@ -1,9 +1,9 @@
 .. ==========================================================================
-.. sar-bottom-plate.rst  Bottom-plate sampling in the SAR, tried and set aside
+.. sar-bottom-plate.rst  Bottom-plate sampling in the SAR
 .. ==========================================================================
 
-Bottom-plate sampling in the SAR, tried and set aside
-=====================================================
+Bottom-plate sampling in the SAR
+================================
 
 1 Aim
 -----
@@ -150,13 +150,15 @@ as long again.
 4 Decision
 ----------
 
-The SAR keeps top-plate sampling in this release. The boosted version
-works in the ``sar`` bench at every corner, but it still needs the whole
-converter at every corner (about 75 minutes a corner with 60,600
-timepoints), a trim of Cs2 by about 0.75 %, the overstress check of its new
-boosted gates, and room in a converter bench that already misses its run
-time; that did not fit here, and it is the next step on the slope row. The
-boosted version is kept as a patch against the committed sources
-(``sar-bottom-plate.patch`` beside this note), not applied. The top-plate
-parasitic is cut meanwhile at the SAR's sampling switch (note "Converter
-missed its DC linearity rows", section 4).
+The first release kept top-plate sampling and cut the SAR's sampling switch
+to 4 um instead, because the boosted version had not yet run in the whole
+converter. It now samples on its bottom plates with the boosted bottom
+switches at every corner. The plates of b2 and b1 take vcm instead of the
+input while the others track, Cs2 is larger and the ladder draws less
+current, which together bring the converter's slope into its row (note
+"Converter missed its DC linearity rows", section 4, attempts 6 and 7).
+With the two plates on vcm the ``sar`` bench gives 0.9818, 0.9745 and
+0.9818 on the scale of section 1 at tt, ss_cold and ff_hot, with an offset
+of -0.60, -0.54 and -0.60 codes and every code within 0.49 codes of its
+line (one run a corner). The boosted gates' terminal voltages with rail
+inputs are in doc/crossings.rst and the datasheet, section 5.
