@@ -37,7 +37,10 @@ rrst  rstsrc rst_n 50
 
 * Twelve levels from -0.55 V to +0.55 V, each changed in the middle of the
 * hold that follows its sample; the first is the first sample after calibration.
-vinp inpsrc 0 pwl(0 {vcm-0.275}
+* The inputs ramp up with the supplies. Held at their levels from time zero,
+* they drove about 1 mA into the unpowered switches' junctions, and the
+* operating point at ss_cold converged only by ngspice's transient fallback.
+vinp inpsrc 0 pwl(0 0 100n {vcm-0.275}
 + 2115n {vcm-0.275} 2117n {vcm-0.225}
 + 2235n {vcm-0.225} 2237n {vcm-0.175}
 + 2335n {vcm-0.175} 2337n {vcm-0.125}
@@ -49,7 +52,7 @@ vinp inpsrc 0 pwl(0 {vcm-0.275}
 + 2935n {vcm+0.125} 2937n {vcm+0.175}
 + 3035n {vcm+0.175} 3037n {vcm+0.225}
 + 3135n {vcm+0.225} 3137n {vcm+0.275})
-vinn innsrc 0 pwl(0 {vcm+0.275}
+vinn innsrc 0 pwl(0 0 100n {vcm+0.275}
 + 2115n {vcm+0.275} 2117n {vcm+0.225}
 + 2235n {vcm+0.225} 2237n {vcm+0.175}
 + 2335n {vcm+0.175} 2337n {vcm+0.125}

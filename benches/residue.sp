@@ -67,8 +67,9 @@ xph clk seq1 seq2 seq3 0 0 0 0 0 0 0 c1hi c1lo c2hi c2lo
 * from both ends of the range so that a residue which remembers its
 * neighbour does not hide in a ramp. Level 0 is taken twice, after -0.5 V
 * and after +0.5 V. Each level changes in the middle of the hold that
-* follows its sample.
-vinp inpsrc 0 pwl(0 {vcm-0.250}
+* follows its sample. The inputs ramp up with the supplies, so that the
+* operating point at time zero has every node at 0 V.
+vinp inpsrc 0 pwl(0 0 100n {vcm-0.250}
 + 560n {vcm-0.250} 562n {vcm+0.000}
 + 660n {vcm+0.000} 662n {vcm+0.250}
 + 760n {vcm+0.250} 762n {vcm+0.000}
@@ -84,7 +85,7 @@ vinp inpsrc 0 pwl(0 {vcm-0.250}
 + 1760n {vcm-0.060} 1762n {vcm+0.060}
 + 1860n {vcm+0.060} 1862n {vcm-0.030}
 + 1960n {vcm-0.030} 1962n {vcm+0.030})
-vinn innsrc 0 pwl(0 {vcm+0.250}
+vinn innsrc 0 pwl(0 0 100n {vcm+0.250}
 + 560n {vcm+0.250} 562n {vcm-0.000}
 + 660n {vcm-0.000} 662n {vcm-0.250}
 + 760n {vcm-0.250} 762n {vcm-0.000}
