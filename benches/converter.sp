@@ -27,8 +27,11 @@ save vinp vinn code wdata caldone dvalid vdda vddd refp refn refcm ibias
 + xadc.xst1.rst xadc.xst2.rst xadc.xst1.xcore.xfbp_gate xadc.xst2.xfbp.gate xadc.xst1.xcore.xsap_gate
 + xadc.xst2.xsap.gate xadc.xsar.xdac.xsp.gate
 + i(vdda) i(vddd) i(vrefp) i(vrefn) i(vvcm)
-* A stop time on a clock edge hung ngspice with d_cosim, so it is 0.3 ns off
-tran 1n 3400.3n
+* A stop time on a clock edge hung ngspice with d_cosim, so it is 0.3 ns off.
+* Steps are held to 0.5 ns: with 1 ns, one circuit stopped on a too-small
+* timestep in the SAR comparator's regeneration at 790 ns (tt), and ran
+* through with 0.5 ns for about 2 % more timepoints.
+tran 1n 3400.3n 0 0.5n
 rusage all
 let vin_diff = v(vinp)-v(vinn)
 

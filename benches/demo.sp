@@ -21,7 +21,7 @@ option xtrtol=7
 * iterations but stopped on a too-small timestep in two runs of nine
 save vinp vinn code wdata caldone vdda vddd refp refn refcm ibias
 + i(vdda) i(vddd) i(vrefp) i(vrefn) i(vvcm)
-tran 1n 2490.3n
+tran 1n 2490.3n 0 0.5n
 rusage all
 let vin_diff = v(vinp)-v(vinn)
 
