@@ -83,6 +83,14 @@ puts [format "gain_error_pct = %.3f" [expr {100.0 * ($slope * 1.2 / 1024.0 - 1.0
 puts [format "slope = %.4f" [expr {$slope * 1.2 / 1024.0}]]
 puts [format "offset_lsb = %.3f" [expr {$intercept - 512.0}]]
 
+# usable full scale: where the fitted line reaches the first and last code
+# transitions, read from the line because the levels stop at +-0.55 V
+set low  [linefit::input_at $inputs $codes -0.5]
+set high [linefit::input_at $inputs $codes 1022.5]
+puts [format "full_scale_low_v = %.4f" $low]
+puts [format "full_scale_high_v = %.4f" $high]
+puts [format "full_scale_vpp = %.4f" [expr {$high - $low}]]
+
 # --------------------------------------------------------------------------
 # Weights and code span
 # --------------------------------------------------------------------------

@@ -3,7 +3,7 @@
 # ==========================================================================
 
 namespace eval linefit {
-    namespace export fit deviations max_deviation segment_deviation
+    namespace export fit deviations max_deviation segment_deviation input_at
 }
 
 # --------------------------------------------------------------------------
@@ -60,6 +60,16 @@ proc linefit::fit {xs ys} {
     }
     set slope [expr {$sxy / $sxx}]
     return [list $slope [expr {$meany - $slope * $meanx}]]
+}
+
+# The x at which the fitted line reaches y.
+proc linefit::input_at {xs ys y} {
+    Numbers target $y
+    lassign [fit $xs $ys] slope intercept
+    if {$slope == 0.0} {
+        error "the fitted line is flat, so it reaches no other value"
+    }
+    return [expr {($y - $intercept) / $slope}]
 }
 
 # Signed distances of each point from the fitted line, in the unit of y.

@@ -24,6 +24,26 @@ test fit-rising "a rising line keeps its sign" -body {
     list [near $slope 7.0] [near $intercept 0.0]
 } -result {1 1}
 
+test input-rising "the input at which a rising line reaches a value" -body {
+    # code = 853.33 x + 512 reaches -0.5 at -0.6006 V and 1022.5 at +0.5982 V
+    set xs {-0.5 -0.25 0.0 0.25 0.5}
+    set ys {85.335 298.6675 512.0 725.3325 938.665}
+    list [near [linefit::input_at $xs $ys -0.5] -0.6005883 1e-6] \
+        [near [linefit::input_at $xs $ys 1022.5] 0.5982445 1e-6]
+} -result {1 1}
+
+test input-falling "a falling line gives the ends the other way round" -body {
+    near [linefit::input_at {-1 0 1 2} {7 5 3 1} 0.0] 2.5
+} -result 1
+
+test input-flat "a flat line reaches no other value" -body {
+    linefit::input_at {1 2 3} {4 4 4} 5
+} -returnCodes error -match glob -result {*flat*}
+
+test input-garbled "a garbled target fails" -body {
+    linefit::input_at {1 2 3} {1 2 3} abc
+} -returnCodes error -match glob -result {*not a number*}
+
 test deviation-exact "an exact line has no deviation" -body {
     near [linefit::max_deviation {1 2 3 4 5} {3 5 7 9 11}] 0.0
 } -result 1
