@@ -7,7 +7,7 @@ source [file join $here figures.tcl]
 source [file join $here model_fit.tcl]
 
 set root [pwd]
-set dir  $env(SIGNOFF_DIR)
+set dir  [file normalize $env(SIGNOFF_DIR)]
 set kit_cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
 # --------------------------------------------------------------------------
@@ -91,17 +91,24 @@ proc make_deck {bench} {
     set extra [kit_cells_for $text [subckt_names $text]]
 
     set deck "[lindex $lines 0] (model bench)\n"
-    append deck ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n$extra$body\n"
+    append deck ".include [file normalize $env(SIGNOFF_HEADER)]\n.include [file normalize $env(SIGNOFF_NETLIST)]\n$extra$body\n"
     set path [file join $dir model_$bench.sp]
     write_file $path $deck
     return $path
 }
 
+# Each deck runs in a folder of its own, because the co-simulated
+# controller writes its activity dump into the working folder.
 proc run_deck {bench} {
-    global dir
+    global dir root
     set deck [make_deck $bench]
     set log [file join $dir model_$bench.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    set folder [file join $dir run_$bench]
+    file mkdir $folder
+    cd $folder
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $root
+    if {$failed} {
         puts stderr "model: the $bench deck failed ($message), see [file tail $log]"
         exit 1
     }
