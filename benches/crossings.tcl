@@ -12,7 +12,9 @@ set corners {ss_hot ff_hot_low ff_cold ss_bcs ff_wcs}
 # figures kept for the table, bench by bench
 set figures {
     switch     {ron_max_ohm ron_spread_pct max_oxide_v max_vds_v max_well_v
-                substrate_v clock_peak_v power_uw}
+                substrate_v clock_peak_v power_uw gate_max_oxide_v
+                gate_vcm_oxide_v gate_max_vds_v gate_max_well_v
+                gate_substrate_v gate_clock_peak_v gate_boost_peak_v}
     comparator {decide_ns wrong_decisions noise_uv power_uw}
     ota        {ota1_a0_db ota2_a0_db ota1_settle_ns ota2_settle_ns
                 ota1_power_uw ota2_power_uw ota1_cm_mv ota2_cm_mv}
@@ -21,16 +23,30 @@ set figures {
     stability  {ota1_pm_deg ota2_pm_deg cm1_pm_deg cm2_pm_deg}
     startup    {cm1_settle_ns cm2_settle_ns cm1_end_mv cm2_end_mv}
     thresholds {high_error_mv low_error_mv ladder_uw}
+    sar        {code1 code2 code3 code4 code5 code6 code7 code8 code9}
+    noise      {input_uv ktc1_uv ota1_uv stage2_uv sar_uv ktc2_uv ota2_uv}
+    residue    {deviation_mv memory_mv}
 }
 
 # After the folder, "table" rebuilds the table of an earlier run without
-# simulating, and bench names narrow the run.
+# simulating, and bench or crossing names narrow the run.
 set table_only [expr {[lindex $argv 1] eq "table"}]
 set only [lsearch -all -inline -not -exact [lrange $argv 1 end] table]
-if {[llength $only] > 0} {
+foreach name $only {
+    if {![dict exists $figures $name] && $name ni $corners} {
+        puts stderr "no bench or crossing named $name"
+        exit 2
+    }
+}
+set only_benches [lmap name $only {expr {[dict exists $figures $name] ? $name : [continue]}}]
+set only_corners [lmap name $only {expr {$name in $corners ? $name : [continue]}}]
+if {[llength $only_benches] > 0} {
     set figures [dict filter $figures script {bench names} {
-        expr {$bench in $only}
+        expr {$bench in $only_benches}
     }]
+}
+if {[llength $only_corners] > 0} {
+    set corners [lmap corner $corners {expr {$corner in $only_corners ? $corner : [continue]}}]
 }
 
 # --------------------------------------------------------------------------
@@ -106,19 +122,23 @@ if {$table_only} {
 # --------------------------------------------------------------------------
 
 # A figure that a run did not print stays in the table as "missing", so a
-# block that stops working at a crossing shows there.
+# block that stops working at a crossing shows there. A bench's post script
+# prints into post.log beside the simulator's run.log.
 set csv [open [file join $out crossings.csv] w]
 puts $csv "bench,figure,[join $corners ,]"
 dict for {bench names} $figures {
     foreach name $names {
         set row [list $bench $name]
         foreach corner $corners {
-            set runlog [file join $out $bench.$corner spec $bench $corner run.log]
-            if {[catch {figures::read_log $runlog [list $name]} found]} {
-                lappend row missing
-            } else {
-                lappend row [format %.4g [dict get $found $name]]
+            set folder [file join $out $bench.$corner spec $bench $corner]
+            set value missing
+            foreach log {run.log post.log} {
+                if {![catch {figures::read_log [file join $folder $log] [list $name]} found]} {
+                    set value [format %.4g [dict get $found $name]]
+                    break
+                }
             }
+            lappend row $value
         }
         puts $csv [join $row ,]
     }
