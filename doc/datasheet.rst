@@ -104,11 +104,11 @@ at 100 ns.
 The table gives the whole converter's figures from the ``converter`` bench
 (transistors, controller co-simulated in Icarus) at each corner, one
 ``signoff sim`` run a corner of the committed circuit, with the stage-1
-core extracted from its layout and the deck at reltol 1e-4. The linearity figure is the
-largest distance of the twelve DC levels' codes from their fitted line after
-calibration. Power is that of every bench source over eleven whole
-conversions plus the controller's power from OpenSTA with the run's own
-activity.
+core extracted from its layout and the deck at reltol 1e-4. The linearity
+figure is the largest distance of the twelve DC levels' codes from their
+fitted line after calibration. Power is that of every bench source over
+eleven whole conversions plus the controller's power from OpenSTA with the
+run's own activity.
 
 .. list-table::
    :header-rows: 1
@@ -120,85 +120,97 @@ activity.
      - ff_hot
    * - DC linearity (LSB)
      - 2 at tt, 3 at every corner
-     - 0.45
-     - 0.42
-     - 0.42
+     - 0.65
+     - 0.66
+     - 0.68
    * - Power (mW)
      - 4 at tt
-     - 2.42
-     - 2.00
-     - 2.89
+     - 2.33
+     - 1.88
+     - 2.79
    * - of which the controller, OpenSTA (mW)
      - 
-     - 0.97
-     - 0.80
-     - 1.18
+     - 0.98
+     - 0.78
+     - 1.19
    * - Weight w1_hi / w1_lo (LSB)
      - 
-     - 269.50 / 268.50
-     - 267.75 / 266.75
-     - 270.25 / 269.00
+     - 259.75 / 258.75
+     - 258.25 / 257.50
+     - 260.75 / 259.50
    * - Weight w2_hi / w2_lo (LSB)
      - 
-     - 135.75 / 135.75
-     - 135.00 / 135.00
-     - 136.00 / 136.00
+     - 132.75 / 132.75
+     - 132.00 / 132.25
+     - 133.00 / 133.00
    * - Code span, 255 plus the four weights
      - 1030 (design review)
-     - 1064.50
-     - 1059.50
-     - 1066.25
+     - 1039.00
+     - 1035.00
+     - 1041.25
    * - Slope of the fitted line (codes per ideal LSB)
      - 1.00 to 1.02 (project)
-     - 1.0570
-     - 1.0502
-     - 1.0592
+     - 1.0128
+     - 1.0072
+     - 1.0145
    * - Offset of the fitted line (LSB)
      - +-4 (project)
-     - 0.25
-     - 0.01
-     - 0.00
+     - -0.33
+     - -0.74
+     - -0.17
+   * - Usable full scale, low end (V)
+     - 
+     - -0.5926
+     - -0.5954
+     - -0.5918
+   * - Usable full scale, high end (V)
+     - 
+     - +0.5911
+     - +0.5948
+     - +0.5899
    * - Smallest non-overlap gap in a normal frame (ps)
      - 300
-     - 440.4
-     - 539.6
-     - 384.4
+     - 440.3
+     - 540.4
+     - 384.9
    * - Smallest gap at the switches' own gates (ps)
      - 300
-     - 526.8
-     - 728.6
-     - 420.6
+     - 522.6
+     - 723.0
+     - 415.8
    * - SAR sample to first decision (ns)
      - 4 (design review)
-     - 4.69
+     - 4.68
      - 4.56
      - 4.74
    * - Calibration level, largest change within a pair (uV)
      - 117 (a tenth of an LSB)
-     - 1.60
-     - 16.70
-     - 0.30
+     - 14.4
+     - 69.3
+     - 16.7
 
-Before the SAR's sampling switch was cut from 16 um to 4 um, the CI run of
-the same benches on the extracted core gave 0.91 LSB at worst (tt), a
-slope of 1.063 to 1.076 and a code span of at least 1069.2, and runs on the
-schematic core gave 0.87, 1.20 and 0.59 LSB at tt, ss_cold (reltol 3e-4)
-and ff_hot.
+Both linearity rows, the slope and the code span are met at every corner.
+The usable full scale is read from the fitted line, as the differential
+inputs at which it reaches codes -0.5 and 1022.5, because the twelve levels
+stop at +-0.55 V. The output therefore clips within 1.7 % of the
+specification's +-0.6 V at every corner, which is the gain error of 0.7 to
+1.5 % that keeps every end code (design review, R1 and R24).
 
-Both linearity rows are met at every corner. The slope misses the project's
-row, because the SAR's top-plate parasitics still make it resolve 2.5 to
-3.7 % more codes a volt than 256 codes over +-0.6 V (``sar``, with the 4 um
-switch), on top of stage 2's 1.5 % gain
-surplus, and it stands in ``signoff/pending`` (note "Converter missed its DC
-linearity rows", section 4). The controller's Liberty is the kit's
-at the corner's process and supply. The kit has no library at -40 C for the
-slow process or at 85 C for the fast one, so ss_cold reads the 125 C slow
-library and ff_hot the -40 C fast one, and only the tt power, which the row
-binds, is taken at its own temperature.
+The slope is set by stage 2's gain surplus (Cs2 = 1.061 Cf2), by the
+SAR's sampling of 249 of its 255 units on their bottom plates, and by the
+reference on chip, which the ladder's 92 uA leaves 1.8 mV low through the
+package's 10 ohm. The note "Converter missed its DC linearity rows"
+(section 4) records each attempt on it. The controller's Liberty is the
+kit's at the corner's process and supply. The kit has no library at -40 C
+for the slow process or at 85 C for the fast one, so ss_cold reads the
+125 C slow library and ff_hot the -40 C fast one, and only the tt power,
+which the row binds, is taken at its own temperature.
 
 ``make mismatch`` runs the converter bench at tt with three fixed mismatch
 seeds of the kit's models, which vary the capacitors, the OTAs and the
-comparators. The table gives each seed's figures. Seeds 1 and 3 ran at
+comparators. The table gives each seed's figures on an earlier circuit,
+with top-plate sampling in the SAR and the 16 um SAR switch, and it has
+not been run on the committed circuit. Seeds 1 and 3 ran at
 reltol 3e-4 on the schematic core. Seed 2 stopped at 1.29 us on a too-small
 timestep at 3e-4, and its deck was run again at 1e-4 with the same seed.
 
@@ -234,19 +246,27 @@ Calibration keeps the DC error within 2 LSB with every seed. Mismatch moves
 the weights by up to 1.25 LSB and the offset by up to 2.2 LSB, both of which
 calibration and the fitted line absorb.
 
-The stage-1 residue lies within 0.004 mV of its segment lines at tt, 0.035
-mV at ss_cold and 0.005 mV at ff_hot, and moves by at most 0.065 mV with the
-previous level (``residue``). Stage 2 alone lies within 0.006 mV of its
-lines at tt, with 0.002 mV of memory and +1 and -1 steps 2.5 uV apart
-(``residue2``, tt).
+The stage-1 residue on the extracted core lies within 0.0097 mV of its
+segment lines at tt, 0.1385 mV at ss_cold and 0.0118 mV at ff_hot
+(``residue`` of ``signoff/mdac1_core.toml``). Stage 2 alone lies within
+0.0090, 0.0247 and 0.0399 mV of its lines at tt, ss_cold and ff_hot, with
+0.0032, 0.0067 and 0.0676 mV of memory against the 0.5 mV it is designed
+to, and +1 and -1 steps 15, 202 and 14 uV apart (``residue2``). At
+ss_cold stage 2's output common mode settles slowly in that bench, 29 mV
+below vcm at its first level and within 10 mV only from about 720 ns, and
+the circuit before the bottom-plate SAR put that first level 3.75 mV off
+its line. The cause is not yet found, and the item stands in
+``signoff/pending``.
 
 5 Blocks
 --------
 
 The figures of each block come from its own bench at tt, ss_cold and
-ff_hot, one run each of the committed circuit, except the threshold errors,
-which come from a run before the OTAs' equalisers were added (the sub-ADC
-and ladder did not change).
+ff_hot, one run each of the committed circuit. The threshold errors and
+the ladder's power come from the ``thresholds`` deck that the ``model``
+bench runs without mismatch. The ``comparator`` and ``phases`` figures come
+from runs before the SAR moved to bottom-plate sampling, which changes
+neither cell.
 
 The table gives each block's budget from the design plan and the figure that
 its bench printed at tt, ss_cold and ff_hot (schematic view).
@@ -291,6 +311,18 @@ its bench printed at tt, ss_cold and ff_hot (schematic view).
      - 2.23
      - 2.02
      - 2.40
+   * - SAR boosted gate and bottom switches, largest pair, rail inputs (V)
+     - vdd
+     - ``switch``
+     - 1.30
+     - 1.18
+     - 1.38
+   * - SAR switches on vcm, gate oxide, rail inputs (V)
+     - vdd
+     - ``switch``
+     - 1.13
+     - 1.03
+     - 1.21
    * - Comparator decision time, 1 mV at 0.6 V common mode (ns)
      - 1.5
      - ``comparator``
@@ -312,8 +344,8 @@ its bench printed at tt, ss_cold and ff_hot (schematic view).
    * - Sub-ADC1 threshold error without mismatch, high / low (mV)
      - 50
      - ``thresholds``
-     - -7.5 / 7.5
-     - -1.7 / 1.9
+     - -7.1 / 7.1
+     - -0.3 / 0.3
      - -2.6 / 2.6
    * - OTA1 open-loop gain, lowest over the swing (dB)
      - 66
@@ -336,9 +368,9 @@ its bench printed at tt, ss_cold and ff_hot (schematic view).
    * - OTA2 settling to 0.2 % in the hold configuration (ns)
      - 17
      - ``ota``
-     - 12.8
-     - 11.3
      - 13.4
+     - 11.1
+     - 13.8
    * - OTA1 / OTA2 power (uW)
      - 500 / 700
      - ``ota``
@@ -348,9 +380,9 @@ its bench printed at tt, ss_cold and ff_hot (schematic view).
    * - Ladder power (uW)
      - 150
      - ``thresholds``
-     - 165
-     - 152
-     - 180
+     - 55.0
+     - 50.6
+     - 60.3
    * - Smallest non-overlap gap (ps)
      - 300
      - ``phases``
@@ -365,12 +397,14 @@ its bench printed at tt, ss_cold and ff_hot (schematic view).
      - 1.66
 
 The comparator's power and its noise estimate at ff_hot exceed their
-budgets, and so do the ladder's power and OTA1's power at ff_hot (550 uW
-against 500 uW). The
+budgets, and so does OTA1's power at ff_hot (550 uW against 500 uW). The
 bootstrapped switch exceeds vdd by up to 82 mV (ss_cold) for at most 0.56 ns
 at clock and input edges, where the clock line itself overshoots vdd by up to
 49 mV, and its boosted gate and top plate reach 2.40 V to the substrate at
-ff_hot (doc/notes/switch-overstress.rst). These stay open items.
+ff_hot (doc/notes/switch-overstress.rst). The SAR's boosted gates and
+bottom switches exceed vdd by up to 104 mV in the same way, and every pair
+stays within the kit's 1.65 V rating (note "SAR bottom switches on vcm over
+the oxide rating"). These stay open items.
 
 
 6 Model and controller
@@ -417,19 +451,19 @@ a corner on the committed circuit.
      - ff_hot
    * - SNDR (dB)
      - 56 (59 stretch)
-     - 60.46
-     - 58.40
-     - 58.79
+     - 58.06
+     - 58.37
+     - 58.22
    * - INL (LSB)
      - 1.5
-     - 0.27
-     - 0.75
-     - 0.70
+     - 0.62
+     - 0.61
+     - 0.55
    * - Lowest DNL (LSB)
      - -1
+     - -0.45
      - -0.35
-     - -0.33
-     - -0.80
+     - -0.57
    * - Missing codes
      - 0
      - 0
@@ -437,24 +471,24 @@ a corner on the committed circuit.
      - 0
    * - Weights w1_hi / w1_lo (LSB)
      - 
-     - 267.75 / 266.75
-     - 265.00 / 264.00
-     - 268.50 / 267.75
+     - 259.50 / 258.50
+     - 257.50 / 256.50
+     - 259.75 / 258.75
    * - Weights w2_hi / w2_lo (LSB)
      - 
-     - 134.75 / 135.00
-     - 133.50 / 133.75
-     - 135.00 / 135.25
+     - 132.25 / 132.75
+     - 131.50 / 131.75
+     - 132.25 / 132.75
    * - Stage 1 and stage 2 gain
      - 
-     - 2.0044 / 2.0260
-     - 2.0030 / 2.0263
-     - 2.0051 / 2.0255
+     - 2.0044 / 2.0566
+     - 2.0030 / 2.0566
+     - 2.0051 / 2.0560
    * - Largest residue off the stage fits (mV)
      - 
-     - 0.0086 / 0.0059
-     - 0.1346 / 0.0133
-     - 0.0127 / 0.0114
+     - 0.0089 / 0.0055
+     - 0.1330 / 0.0109
+     - 0.0130 / 0.0187
 
 The plots below come from the ``model`` run at tt in the table, drawn by
 ``doc/plots.tcl`` with gnuplot from that run's records (``make plots
@@ -470,10 +504,15 @@ deck on the extracted core.
 
 The weights are those that the controller measured with the model. Against
 the converter bench's transistor weights at the same corner (section 4),
-from separate runs, the model's lie 0.75 to 1.75 LSB lower at tt and ff_hot
-and 1.25 to 2.75 LSB lower at ss_cold. The rows that bound this difference
+from separate runs, the model's lie 0 to 0.50 LSB lower at tt and 0.25 to
+1.00 LSB lower at ss_cold and ff_hot. The rows that bound this difference
 need both in one bench and are not built. The SNDR stretch row of 59 dB is
-missed at ss_cold and ff_hot.
+missed at every corner. The DNL plot shows why: each stage-2 transition
+carries a step of up to 0.6 LSB, because every weight is measured once, in
+quarter LSB, from levels that carry the model's noise. The same bench gave
+60.46 dB at tt with the SAR's top-plate sampling and 60.54 dB with
+Cs2 = 1.056 Cf2, so the SNDR moves by about 2 dB with the weights that one
+calibration happens to measure.
 
 6.2 Controller
 ~~~~~~~~~~~~~~
@@ -530,17 +569,16 @@ slack at the slow corner and 5.04 ns and 0.066 ns at the fast corner, with
 7 Run times
 -----------
 
-The table gives the CPU time of one ngspice thread for every bench that
-``signoff run`` simulates, per corner, from one run of each on the committed
-circuit while six to eight other simulations shared the machine's eight
-cores. Converter and residue times are ngspice's own analysis time
-(``rusage all``), the others the run's wall time. The total column sums
-the corners. The converter was timed on the extracted core with the 4 um
-SAR switch while two to five other simulations shared the machine. The
-residue of ``signoff/millrace.toml`` was timed while that configuration
-still simulated the stage-1 core as a schematic, and has not been timed on
-the extracted core there.
-The fault reruns the stability bench, so its time is taken from that bench.
+The table gives the wall time of every bench that ``signoff run``
+simulates, per corner, from one run of each while six to nine other
+simulations shared the machine's eight cores. Each ngspice run holds one
+thread, so its wall time is close to its CPU time on a machine with a core
+to spare and longer on a loaded one. The converter and residue times are
+ngspice's own analysis time (``rusage all``), which is also wall time, with
+the accepted timepoints beside them, since those do not move with the
+load. The converter, residue and model were timed on the committed circuit, the
+others before the SAR moved to bottom-plate sampling. The fault reruns the
+stability bench, so its time is taken from that bench.
 
 .. list-table::
    :header-rows: 1
@@ -549,25 +587,19 @@ The fault reruns the stability bench, so its time is taken from that bench.
      - tt (min)
      - ss_cold (min)
      - ff_hot (min)
-     - Total (CPU-min)
+     - Total (min)
      - Time-out (min)
-   * - ``converter``
-     - 73.6
-     - 78.3
-     - 72.4
-     - 224.3
+   * - ``converter``, analysis time (accepted timepoints)
+     - 58.6 (62,295)
+     - 61.7 (62,918)
+     - 57.5 (62,453)
+     - 177.8
      - 110
-   * - ``residue`` (schematic core)
-     - 21.5
-     - 23.4
-     - 20.5
-     - 65.4
-     - 50
-   * - ``residue`` (extracted core, ``signoff/mdac1_core.toml``)
-     - 27.4
-     - 24.8
-     - 22.7
-     - 74.9
+   * - ``residue`` (extracted core, ``signoff/mdac1_core.toml``), analysis time
+     - 20.6
+     - 20.0
+     - 19.1
+     - 59.7
      - 75
    * - ``thresholds``, 30 samples
      - about 24 (47 s a sample)
@@ -593,17 +625,17 @@ The fault reruns the stability bench, so its time is taken from that bench.
      - 0.2
      - 0.6
      - 20
-   * - ``model`` (CPU time of the whole command, extracted core)
-     - 38.4
-     - 42.2
-     - 37.5
-     - 118.1
+   * - ``model`` (whole command)
+     - 36
+     - 37
+     - 36
+     - 109
      - 100
-   * - ``flow`` (wall time on two cores, once)
+   * - ``flow`` (two cores, once)
      - 4.5
      - 
      - 
-     - about 9
+     - about 9 CPU-minutes
      - 15
    * - ``logic`` and ``reset`` (once)
      - under 0.1
@@ -618,15 +650,16 @@ The fault reruns the stability bench, so its time is taken from that bench.
      - 7.5
      - 15
 
-The benches of both configurations come to about 560 CPU-minutes, against
-the 240 that the whole of ``signoff/`` is held to, the converter bench
-misses its target of 25 minutes a corner (doc/notes/converter-runtime.rst),
-and the model bench its 10 minutes a corner, because its residue deck
-repeats the residue bench's 16 levels (43 minutes of wall time at tt with
-its decks run one after the other). All three stand in ``signoff/pending``. The
-benches that no row reads (``switch``, ``comparator``, ``ota``, ``phases``,
-``sar``, ``residue2`` and ``demo``) are not run by ``signoff run``. Their
-times at tt are 0.2, 0.1, 2.9, 2.6, not timed, 22.3 and not timed minutes.
+The converter bench misses its target of 25 minutes a corner
+(doc/notes/converter-runtime.rst) and the model bench its 10 minutes a
+corner, because its residue deck repeats the residue bench's 16 levels. A
+clean-clone CI run's wall time and CPU time are given in the README, and
+all three targets stand in ``signoff/pending``. The benches that no row
+reads (``residue`` and ``residue2`` in ``signoff/millrace.toml``,
+``switch``, ``comparator``, ``ota``, ``phases``, ``sar`` and ``demo``) are
+not run by ``signoff run``. At tt the residue takes the time above, and
+the others 21.1 (analysis time), 0.3, 0.1, 2.9, 2.6, about 10 and not
+timed minutes.
 
 
 8 Open items

@@ -9,7 +9,9 @@ The architecture plan was reviewed before design work started, and a second
 set of cases came later. R13 to R18 come from a review of the work after
 the first landing, R19 was found by the alternating residue bench, R20
 by the converter bench's slope row and R21 by the reset test of the
-synthesised netlist. The
+synthesised netlist. R22 to R27 come from a review of the landings that
+drew the stage-1 core and built the model, and R28 was found by the
+``switch`` bench's rail run on the bottom-plate SAR. The
 table below holds every finding: the case that
 fails, its severity, the fix taken and the test or run that covers it. A run
 named here is a bench of ``signoff/millrace.toml`` unless stated otherwise,
@@ -29,12 +31,12 @@ and "not yet run" means that the part it guards is not built.
        so the code span is about 1019 and codes 0 to 2 and 1021 to 1023 are
        never produced.
      - blocks missing-code row
-     - Stage 2 has Cs2 = 1.03 Cf2 (gain 2.03). The SAR's top-plate
-       parasitic shrinks its LSB, which adds to the span.
-     - Converter bench, row ``code_span`` of at least 1030 (1064.50 at tt,
-       1059.50 at ss_cold, 1066.25 at ff_hot, extracted stage-1 core, 4 um
-       SAR switch). Model code-density run: no missing code and a lowest
-       DNL of -0.35, -0.33 and -0.80 LSB at tt, ss_cold and ff_hot
+     - Stage 2 has Cs2 = 1.061 Cf2 (gain 2.061), more than the plan's 1.03
+       because the SAR samples 249 of its 255 units (R24).
+     - Converter bench, row ``code_span`` of at least 1030 (1039.00 at tt,
+       1035.00 at ss_cold, 1041.25 at ff_hot, extracted stage-1 core).
+       Model code-density run: no missing code and a lowest DNL of
+       -0.45, -0.35 and -0.57 LSB at tt, ss_cold and ff_hot
        (``model``).
    * - R2
      - Weights taken from whole SAR codes are off by up to 1 LSB, which
@@ -53,14 +55,17 @@ and "not yet run" means that the part it guards is not built.
        4.5 ns time constant, so the two conversions of a pair sample levels
        4.5 mV apart.
      - blocks weight rows
-     - Ladder units of at most 150 ohm, the cal mux built of bootstrapped
-       switches, 4 tracking cycles in each 14-cycle calibration frame, and
-       the mux set 6 cycles before tracking starts.
+     - The cal mux built of bootstrapped switches, 4 tracking cycles in
+       each 14-cycle calibration frame, and the mux set 6 cycles before
+       tracking starts. The ladder's units were first 135 ohm and are now
+       about 410 ohm, to cut its drop on the references (R24): the taps
+       then settle with about 4.3 ns, 9 time constants in the 40 ns of
+       tracking.
      - Converter bench at every corner prints the calibration level at
        stage 1's input for each of the eight frames (``cal_level*_mv``) and
-       the largest difference within a pair (``cal_level_step_uv``): 13.2
-       uV at ss_cold, 1.00 uV at tt and 0.22 uV at ff_hot, against 4.5 mV in
-       the failing case.
+       the largest difference within a pair (``cal_level_step_uv``):
+       69.3 uV at ss_cold, 14.4 uV at tt and 16.7 uV at ff_hot,
+       against a tenth of an LSB (117 uV) and 4.5 mV in the failing case.
    * - R4
      - At ss_cold a transmission gate at vcm hardly conducts, delaying the
        sample by 3 to 7 ns against the sub-ADC.
@@ -218,13 +223,13 @@ and "not yet run" means that the part it guards is not built.
        the input is not: the converter's slope was 1.063 to 1.076 codes per
        ideal LSB, and it moved over the corners with the parasitic.
      - fails the project's slope row
-     - The SAR's sampling switch was cut from 16 um to 4 um. Bottom-plate
-       sampling with boosted bottom switches, which removes the parasitic's
-       share at every corner in the ``sar`` bench, is the next step (note
-       "Bottom-plate sampling in the SAR, tried and set aside").
-     - Converter bench, row ``converter_slope``: 1.0570, 1.0502 and 1.0592
-       at tt, ss_cold and ff_hot, missed and listed in ``signoff/pending``;
-       ``sar`` bench at every corner.
+     - The SAR samples on its bottom plates through switches with boosted
+       gates, so the input and every DAC step see the binary array alone
+       (note "Bottom-plate sampling in the SAR"). See R24.
+     - Converter bench, row ``converter_slope`` (R24); ``sar`` bench at
+       every corner and crossing: 0.9818, 0.9745 and 0.9818 of 256 codes
+       over +-0.6 V at tt, ss_cold and ff_hot, against 0.973 for 249 of
+       255 units and 1.0338 to 1.0365 with top-plate sampling.
    * - R21
      - The cycle counter has no reset. In four-state simulation of the
        synthesised netlist its unknown start never resolves, so every
@@ -237,3 +242,83 @@ and "not yet run" means that the part it guards is not built.
      - ``reset`` bench: 0 unknown outputs in 1,393 cycles on the RTL
        (row ``reset_unknowns``) and in 1,394 on the netlist given a
        power-up count; the plain netlist figure is printed beside them.
+   * - R22
+     - Once the core's layout key was in ``signoff/millrace.toml``, its
+       residue row and the core's own ``residue_extracted`` row ran the
+       same deck on the same extraction at the same corners, 23 to 25
+       minutes a corner each.
+     - costs CI time
+     - The row stands only in the core's configuration. The ``residue``
+       bench stays in ``signoff/millrace.toml`` for ``signoff sim``, and
+       ``signoff run`` leaves it out there, since no row reads it.
+     - Row ``residue_extracted`` of ``signoff/mdac1_core.toml`` at every
+       corner; CI's log lists the millrace ``residue`` bench as not run.
+   * - R23
+     - The model takes its stage fits from the residue deck, whose ladder
+       drew 5.8 mV off the references, and its SAR LSB from the ``sar``
+       deck without a ladder, so its weights lay 1.75 to 2.75 LSB below the
+       transistors' at ss_cold.
+     - fails the agreement rows
+     - In part: the ladder now draws about 92 uA, so the drop is about
+       1.8 mV in both decks that carry it. The model's own decks with the
+       converter's reference loading, and the agreement rows in one bench,
+       are not built.
+     - From separate runs, the model's weights lie 0 to 1.00 LSB below the
+       transistors' at the three corners (``model`` and ``converter``);
+       the four weight rows stand in ``signoff/pending``.
+   * - R24
+     - At a slope of 1.057 codes per ideal LSB the output reached code 1023
+       at +0.566 V at tt, 5.6 % inside full scale. The top plates'
+       parasitic, the comparator's kickback at its first clock edge and
+       the ladder's drop on the references each raised the SAR's codes a
+       volt. Normalising the gain digitally would lose end codes.
+     - fails the project's slope row
+     - Bottom-plate sampling in the SAR with boosted bottom switches, the
+       plates of b2 and b1 on vcm while the others track (249 of 255
+       units), Cs2 = 1.061 Cf2, and ladder units three times as long
+       (note "Converter missed its DC linearity rows", section 4).
+     - Converter bench, rows ``converter_slope`` (1.0128, 1.0072
+       and 1.0145 at tt, ss_cold and ff_hot) and ``code_span``; the
+       bench prints the usable full scale read from the fitted line,
+       -0.592 to +0.590 V at worst (ff_hot) (datasheet, section 4).
+   * - R25
+     - A co-simulated controller writes ctrl.vcd into its working folder,
+       and the model bench's three ``sar`` decks all wrote one file in the
+       project's root, so decks side by side would read a mixed dump.
+     - wrong record and power
+     - Each deck of the model bench runs in a folder of its own under the
+       bench's run folder. The converter bench's deck runs in its own run
+       folder, and its post checks that the dump holds twelve conversions
+       after calibration.
+     - ``model`` at three corners side by side; converter bench at every
+       corner. The converter as a command bench with the model's decks is
+       not built (R16).
+   * - R26
+     - A circuit fault judged by a model row would rerun the model bench at
+       every corner after the converter, about 110 minutes of wall time.
+     - blocks CI
+     - No fault is planted on a model row yet; the second circuit fault
+       stands in ``signoff/pending``.
+     - Not yet covered.
+   * - R27
+     - The run-time table gave ngspice's analysis time, which is elapsed
+       time, as CPU time, and Magic's extraction holds every finger as its
+       own device (470 MOS in the core against 194 in its schematic).
+     - wrong figures
+     - The datasheet's run-time table labels wall and CPU time as what
+       they are and gives ngspice's accepted timepoints. An extraction
+       that merges fingers is not built.
+     - Datasheet, section 7.
+   * - R28
+     - The switches of b2 and b1 took vcm but shared the input's boosted
+       gate, which rises to about vdd above the input: with the input at
+       vdd they held 1.76 V gate to source for the whole sampling phase at
+       ff_hot (1.79 V peak, 1.81 V at the ff_cold crossing), over the kit's
+       1.65 V rating.
+     - reliability
+     - A third bootstrap_gate follows vcm and drives those four switches
+       alone (note "SAR bottom switches on vcm over the oxide rating").
+     - ``switch`` bench, rail run (``gate_vcm_oxide_v``): 1.13, 1.03 and
+       1.21 V at tt, ss_cold and ff_hot, and every crossing in
+       doc/crossings.rst.
+

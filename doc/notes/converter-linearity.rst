@@ -105,8 +105,8 @@ come from the ``converter`` bench on the extracted stage-1 core at reltol
      - 1.066 / 1.053 / 1.072 (schematic core, ss_cold at 3e-4)
      - 1061.75 (ss_cold)
    * - 2
-     - bottom-plate sampling into the SAR array (note "Bottom-plate
-       sampling in the SAR, tried and set aside")
+     - bottom-plate sampling into the SAR array through transmission
+       gates (note "Bottom-plate sampling in the SAR")
      - 1.0276 / not run / 1.0276
      - 1041.50 (tt)
    * - 3
@@ -114,8 +114,7 @@ come from the ``converter`` bench on the extracted stage-1 core at reltol
      - 1.0570 / 1.0502 / 1.0592
      - 1059.50 (ss_cold)
    * - 4
-     - bottom-plate sampling with boosted bottom switches
-       (``sar-bottom-plate.patch``), no trim
+     - bottom-plate sampling with boosted bottom switches, no trim
      - 1.0276 / 1.0218 / 1.0289
      - 1037.75 (ss_cold)
    * - 5
@@ -123,6 +122,20 @@ come from the ``converter`` bench on the extracted stage-1 core at reltol
        out of the SAR's sample
      - 1.0156 / stopped / 1.0204
      - 1036.25 (tt)
+   * - 6
+     - attempt 5 with the plates of b2 and b1 on vcm while tracking, ladder
+       units three times longer, inputs ramped with the supplies
+     - 1.0093 / 1.0036 / 1.0129
+     - 1031.50 (ss_cold)
+   * - 7
+     - attempt 6 with Cs2 0.45 % larger (trim 3.44 um)
+     - stopped / 1.0072 / 1.0145
+     - 1035.00 (ss_cold)
+   * - 8
+     - attempt 7 with a boosted gate of their own for the plates on vcm,
+       and the deck's steps held to 0.5 ns
+     - 1.0128 / 1.0072 / 1.0145
+     - 1035.00 (ss_cold)
 
 Attempt 2 removes the SAR's share and the spread between corners; its
 transmission gates did not track at ss_cold, and the version with boosted
@@ -185,4 +198,128 @@ the SAR's own offset fell from -3.60 codes to -0.60 codes at tt and ff_hot
 and from -3.54 to -0.54 codes at ss_cold, with the same 0.9818, 0.9745 and
 0.9818 and every code within 0.49 codes of its line (one run a corner, not
 committed). The converter has not been run with it.
+
+The reference that the SAR and both sub-DACs see sets the last share of the
+slope. The ladder drew about 275 uA through the package's 10 ohm on each
+reference, so vrefp - vrefn was 5.8 mV (about 1 %) low on chip, and every
+DAC step shrank with it while the input did not. A lower reference scales
+the slope but not the span, because the weights are DAC steps counted in
+SAR steps, which both follow the reference. With w1 and w2 written out,
+
+    span - 255 = 2 (Vref / LSB) (1/2 + Cs2 / (Cs2 + Cf2) / G1) x slope
+
+where Vref is the reference on chip, LSB is 1.2 V / 1024 and G1 is stage
+1's gain. At 0.594 V and Cs2 = 1.03 Cf2 this gives 764 codes a unit of
+slope, against 765 to 766 measured in attempt 4. The span row then needs a
+slope of at least 775 / 764 = 1.014 at ss_cold, where the slope is lowest,
+which leaves almost nothing under 1.02 at ff_hot. The ratio grows with the
+reference on chip and, more slowly, with Cs2. Ladder units three times as
+long (about 410 ohm) draw about 92 uA and leave vrefp - vrefn within
+1.8 mV of 0.6 V (``thresholds``: 0.5982 V at tt), which lowers the slope by
+about 0.65 % without moving the span, and bring the ladder's power to 50 to
+60 uW, inside its budget. Their calibration taps settle stage 1's 2.6 pF
+with a time constant of about 4.3 ns, so the 40 ns of tracking leave about
+9 time constants, and the converter's largest change of a calibration
+level within a pair grew from 16.7 uV to 68.1 uV at ss_cold, against
+117 uV.
+
+Attempt 6 held the plates of b2 and b1 on vcm and added the ladder and the
+ramped inputs of the note "Operating point reached only by fallback". It
+met the slope at every corner for the first time, with both linearity rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Slope (codes per ideal LSB)
+     - 1.0093
+     - 1.0036
+     - 1.0129
+   * - Code span
+     - 1036.00
+     - 1031.50
+     - 1039.25
+   * - Offset (LSB)
+     - -0.50
+     - -0.58
+     - -0.25
+   * - DC linearity (LSB)
+     - 0.44
+     - 0.87
+     - 0.67
+   * - Accepted timepoints
+     - 60,691
+     - 62,011
+     - 60,964
+
+The run at ss_cold went through to its end. Attempt 5's stop there was not
+reproduced and its cause was not isolated: attempt 6 changed the SAR, the
+ladder and the operating point at once. The span at ss_cold kept only 1.5
+codes over its row, against 0.71 % of margin on the slope at ff_hot, and
+three mismatch seeds of an earlier circuit moved the span by up to 4.75
+codes. Attempt 7 raises Cs2 by 0.45 %, which moves the slope by about
+0.23 % and the span less 255 by about 0.31 %, to put about 0.5 % of margin
+on both.
+
+Attempt 7 gave a slope of 1.0072 and a span of 1035.00 at ss_cold and
+1.0145 and 1041.25 at ff_hot, as predicted, but its run at tt stopped at
+790.6 ns on a too-small timestep. Run again by hand, the same deck stopped
+at the same instant with the same 13,792 accepted timepoints, so the stop
+is deterministic. A record of every node from 700 ns placed it in the SAR
+comparator's regeneration, with both latch nodes falling at about 2.5 V/ns
+and steps of 65 ps, and no event of the controller within 0.5 ns. The same
+deck ran through that instant with steps held to 0.5 ns (or to 0.25 ns, or
+with the truncation tolerance left at 1), while the circuit of attempt 6,
+with a Cs2 smaller by 0.45 %, had run through at every corner with 1 ns.
+The stop is therefore one of step control, not of the circuit, and the
+converter deck now holds its steps to 0.5 ns, which cost about 2.6 % more
+timepoints (62,295 at tt against 60,691 in attempt 6). Attempt 5's stop at
+ss_cold was not run again.
+
+The ``switch`` bench then showed that the switches of the plates on vcm,
+which shared the input's boosted gate, held up to 1.79 V across their
+oxide with the input at vdd (note "SAR bottom switches on vcm over the
+oxide rating"). They now have a boosted gate of their own that follows
+vcm. Attempt 8 carries both changes and is the committed circuit. It gave
+the figures below, one ``signoff sim`` run of ``converter`` a corner on the
+extracted stage-1 core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Slope (codes per ideal LSB)
+     - 1.0128
+     - 1.0072
+     - 1.0145
+   * - Code span
+     - 1039.00
+     - 1035.00
+     - 1041.25
+   * - Offset (LSB)
+     - -0.33
+     - -0.74
+     - -0.17
+   * - DC linearity (LSB)
+     - 0.65
+     - 0.66
+     - 0.68
+   * - Usable full scale, from the fitted line (V)
+     - -0.593 to +0.591
+     - -0.595 to +0.595
+     - -0.592 to +0.590
+   * - Accepted timepoints
+     - 62,295
+     - 62,918
+     - 62,453
+
+The slope keeps 0.54 % of margin under 1.02 at ff_hot and the span 0.49 %
+over 1030 at ss_cold. The output now clips within 1.7 % of the
+specification's full scale at every corner, against 5.6 % before.
 

@@ -13,8 +13,8 @@ for kT/C noise rather than matching.
 
 ```
  vinp,vinn ─► cal mux ─► MDAC1 ───────────► MDAC2 ────────────► SAR DAC ──► comparator
-  (100 ohm)   (bootstrapped)  Cs1 = Cf1 = 1.2 pF  Cs2 = 1.03 Cf2    8 bits + 1/2, 1/4 LSB   │
-               ▲              OTA1 + SC CMFB      OTA2 + SC CMFB    cap_cmim, top-plate     │
+  (100 ohm)   (bootstrapped)  Cs1 = Cf1 = 1.2 pF  Cs2 = 1.061 Cf2   8 bits + 1/2, 1/4 LSB   │
+               ▲              OTA1 + SC CMFB      OTA2 + SC CMFB    cap_cmim, bottom-plate  │
                │              sub-ADC1            sub-ADC2          sampling                │
  vrefp,vrefn ─► rppd ladder ──┴─ thresholds ───────┘                                         │
  ibias ──────► cascoded bias mirror ─► OTA1, OTA2, CMFBs                                    │
@@ -30,28 +30,26 @@ printed, with its view. The transistor view is the whole circuit in ngspice
 with the controller co-simulated in Icarus and the stage-1 core extracted
 from its layout; the schematic view is a block bench on the SPICE netlist
 with estimated wire loads. Each figure is the worst over the corners named.
-The converter's figures come from one run of `signoff sim` at each corner
-on the committed circuit. The rows marked CI come from a clean-clone CI run
-of this release (68.7 minutes of wall time, 407 CPU-minutes), which also
-gave every converter, model, logic, reset and flow figure in the table
-again.
+Every figure comes from one run of `signoff sim` of its bench at each
+corner on the committed circuit, except the logic, reset and flow figures,
+which come from the release before, whose controller is unchanged.
 
 | row | limit | figure | view | bench, corners | status |
 |---|---|---|---|---|---|
-| DC linearity at tt | 2 LSB | 0.45 LSB | transistors | converter, tt | met |
-| DC linearity | 3 LSB | 0.45 LSB (tt) | transistors | converter, all three | met |
-| power at tt | 4 mW | 2.42 mW | transistors, controller from OpenSTA | converter, tt | met |
-| input-referred noise | 150 uV rms | 143.9 uV rms | schematic, estimate | noise, all three (worst ff_hot), CI | met |
-| stage-1 residue deviation | 2 mV | 0.135 mV | extracted core | residue, all three (worst ss_cold), CI | met |
-| threshold error, high and low | +-75 mV | -22.0 to +24.3 mV | schematic, 30 samples | thresholds, tt, CI | met |
-| OTA1 phase margin in hold | 60 deg | 62.1 deg | extracted core | stability, all three (worst ff_hot), CI | met |
-| OTA2 phase margin in hold | 60 deg | 69.8 deg | schematic | stability, all three (worst ff_hot), CI | met |
-| CM loop phase margin, stage 1 / 2 | 45 deg | 110.7 / 108.8 deg | extracted core / schematic | stability, all three, CI | met |
-| CM start-up, stage 1 / 2 | 500 ns | 379 / 419 ns | extracted core / schematic | startup, all three, CI | met |
+| DC linearity at tt | 2 LSB | 0.65 LSB | transistors | converter, tt | met |
+| DC linearity | 3 LSB | 0.68 LSB (ff_hot) | transistors | converter, all three | met |
+| power at tt | 4 mW | 2.33 mW | transistors, controller from OpenSTA | converter, tt | met |
+| input-referred noise | 150 uV rms | 143.2 uV rms | schematic, estimate | noise, all three (worst ff_hot) | met |
+| stage-1 residue deviation | 2 mV | 0.139 mV | extracted core | residue of mdac1_core.toml, all three (worst ss_cold) | met |
+| threshold error, high and low | +-75 mV | -22.6 to +25.1 mV | schematic, 30 samples | thresholds, tt | met |
+| OTA1 phase margin in hold | 60 deg | 62.0 deg | extracted core | stability, all three (worst ff_hot) | met |
+| OTA2 phase margin in hold | 60 deg | 69.6 deg | schematic | stability, all three (worst ff_hot) | met |
+| CM loop phase margin, stage 1 / 2 | 45 deg | 110.7 / 108.7 deg | extracted core / schematic | stability, all three | met |
+| CM start-up, stage 1 / 2 | 500 ns | 379 / 419 ns | extracted core / schematic | startup, all three | met |
 | weights, model against transistors | +-2 LSB | | | | not built: the converter bench does not run the model beside the transistors |
-| model SNDR, -1 dBFS near Nyquist | 56 dB | 58.40 dB | model from block runs | model, all three (worst ss_cold) | met |
-| model INL | 1.5 LSB | 0.75 LSB | model from block runs | model, all three (worst ss_cold) | met |
-| model lowest DNL | -1 LSB | -0.80 LSB | model from block runs | model, all three (worst ff_hot) | met |
+| model SNDR, -1 dBFS near Nyquist | 56 dB | 58.06 dB | model from block runs | model, all three (worst tt) | met |
+| model INL | 1.5 LSB | 0.62 LSB | model from block runs | model, all three (worst tt) | met |
+| model lowest DNL | -1 LSB | -0.57 LSB | model from block runs | model, all three (worst ff_hot) | met |
 | model missing codes | 0 | 0 | model from block runs | model, all three | met |
 | logic bench failures / checks | 0 / 1,000 | 0 / 3,013 | RTL with the model | logic | met |
 | reset test unknown outputs / checks | 0 / 100 | 0 / 1,393 | RTL | reset | met |
@@ -59,24 +57,26 @@ again.
 | slack, slow setup / hold | 0 ns | 2.80 / 0.19 ns | routed, OpenSTA | flow | met |
 | slack, fast setup / hold | 0 ns | 5.04 / 0.066 ns | routed, OpenSTA | flow | met |
 
-The project adds rows of its own on the converter bench. The code span is
-at least 1059.50 against 1030, and the smallest non-overlap gap is 384.4 ps
-and the smallest gap at the switches' own gates 420.6 ps against 300 ps,
-all met. The fitted line's offset is within 0.26 LSB, met, and its slope
-is 1.050 to 1.059 codes per ideal LSB against 1.00 to 1.02, missed, because
-the SAR's top-plate parasitic shrinks its LSB (datasheet, section 4). With
-three fixed mismatch seeds at tt, calibration kept the DC error at 0.83 to
-1.17 LSB (`make mismatch`, run on the schematic core with the 16 um SAR
-switch).
+The project adds rows of its own on the converter bench. The slope of the
+fitted line is 1.0128, 1.0072 and 1.0145 codes per ideal LSB at tt,
+ss_cold and ff_hot against 1.00 to 1.02, the offset -0.33, -0.74 and
+-0.17 LSB against +-4 LSB, and the code span 1039.00, 1035.00 and 1041.25
+against 1030, all met. Read from the fitted line, the output reaches codes
+0 and 1023 at -0.5926 and +0.5911 V at tt, -0.5954 and +0.5948 V at
+ss_cold and -0.5918 and +0.5899 V at ff_hot, so it clips within 1.7 % of
+full scale. The smallest non-overlap gap is 384.9 ps and the smallest gap
+at the switches' own gates 415.8 ps against 300 ps, both met. With three
+fixed mismatch seeds at tt, calibration kept the DC error at 0.83 to
+1.17 LSB (`make mismatch`, run on an earlier circuit with top-plate
+sampling in the SAR and the schematic core).
 
-The stretch rows are missed: noise is 143.9 uV rms against 110 uV, and the
-model's SNDR is 58.40 dB at ss_cold and 58.79 dB at ff_hot against 59 dB
-(60.46 dB at tt). The model, logic, reset and flow figures come from one
-`signoff sim` run of each bench on the committed sources; the model's
+The stretch rows are missed: noise is 143.2 uV rms against 110 uV, and the
+model's SNDR is 58.06 to 58.37 dB against 59 dB. The model, logic, reset and
+flow figures come from one `signoff sim` run of each bench; the model's
 parameters come from its own block runs at each corner (datasheet,
-section 6). The converter's own figures at each corner, its
-weights and its run times are in the datasheet (doc/datasheet.rst), and
-everything not met or not built stands in `signoff/pending`.
+section 6). The converter's own figures at each corner, its weights and its
+run times are in the datasheet (doc/datasheet.rst), and everything not met
+or not built stands in `signoff/pending`.
 
 ## Drawn stage-1 core
 
@@ -87,14 +87,12 @@ with a ring of dummies, and every sampling, feedback, reset and sub-DAC
 switch) is drawn by `layout/mdac1_core.tcl` in Magic from the kit's device
 generators; `make layout` writes the GDS under `build/`. Its configuration
 `signoff/mdac1_core.toml` gives zero DRC errors, an LVS match and a residue
-on the extracted core within 0.0097 mV of its lines at tt, 0.140 mV at
-ss_cold and 0.0115 mV at ff_hot against 2 mV, one `signoff sim` run a
-corner before the SAR's switch was cut to 4 um. With that switch and the
-100 Gohm shunt the core's configuration now uses, the same decks, run by
-hand from the netlists of a CI run, gave 0.0095, 0.1400 and 0.0115 mV. On the extracted core OTA1 keeps at least 62.1 deg of phase margin
+on the extracted core within 0.0097 mV of its lines at tt, 0.1385 mV at
+ss_cold and 0.0118 mV at ff_hot against 2 mV, one `signoff sim` run a
+corner. On the extracted core OTA1 keeps at least 62.0 deg of phase margin
 in hold and the CM loop 110.7 deg, and the output common mode settles in at
-most 379 ns (doc/mdac1_core.rst). A planted layout fault, one array unit joined
-to the sampling net, fails LVS.
+most 379 ns (doc/mdac1_core.rst). A planted layout fault, one array unit
+joined to the sampling net, fails LVS.
 
 ## Running it
 
@@ -108,7 +106,8 @@ Longer runs, outside CI:
 
     make converter      # the whole converter bench at tt
     make mismatch       # the converter at tt with three fixed mismatch seeds
-    make crossings      # block benches at the corner crossings
+    make crossings      # block benches, residue and noise at the corner
+                        # crossings, well over an hour
     make flow           # the controller through the stock OpenROAD flow
     make layout         # the stage-1 core's GDS under build/
     make picture        # doc/mdac1_core.png from that GDS
