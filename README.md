@@ -119,6 +119,13 @@ Longer runs, outside CI:
 side. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that every failure is listed in
 `signoff/pending`, which `.ci/run` prints.
 
+A clean-clone run of `.ci/run` (empty HOME, eight cores) took 56.6 minutes
+of wall time and 329.4 CPU-minutes (user and system time of `.ci/run` and
+its children, from `/usr/bin/time -v`). It ended with `SIGNOFF PASS` for
+`mdac1_core` and `SIGNOFF OPEN` for `millrace`, whose open items are the
+four weight rows of `signoff/pending`. The converter bench's analysis took
+3,136, 3,292 and 3,084 s of wall time at tt, ss_cold and ff_hot in that run.
+
 ## Tools
 
 | tool | used for |
