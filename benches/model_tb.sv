@@ -99,7 +99,10 @@ module model_tb;
   initial begin
     string sine_file, density_file;
 
-    if (!$value$plusargs("sine=%s", sine_file) || !$value$plusargs("density=%s", density_file))
+    // +weights_only stops after the weights, for the converter bench,
+    // which compares them with the transistors' and needs no records.
+    if (!$test$plusargs("weights_only") &&
+        (!$value$plusargs("sine=%s", sine_file) || !$value$plusargs("density=%s", density_file)))
       $fatal(1, "model_tb: +sine=FILE and +density=FILE are needed");
 
     repeat (20) @(posedge clk);
@@ -115,6 +118,11 @@ module model_tb;
         2: $display("w2_hi_lsb = %.2f", wdata / 4.0);
         3: $display("w2_lo_lsb = %.2f", wdata / 4.0);
       endcase
+    end
+
+    if ($test$plusargs("weights_only")) begin
+      $display("model_tb: weights written");
+      $finish;
     end
 
     record(sine_file, SINE_SAMPLES, SINE_CYCLES, SINE_AMPLITUDE);

@@ -108,7 +108,13 @@ core extracted from its layout and the deck at reltol 1e-4. The linearity
 figure is the largest distance of the twelve DC levels' codes from their
 fitted line after calibration. Power is that of every bench source over
 eleven whole conversions plus the controller's power from OpenSTA with the
-run's own activity.
+run's own activity. The bench (``measure/converter_bench.tcl``) runs the
+transistor deck in one ngspice process and, beside it, the model's own
+decks and the model's calibration in Icarus at the same corner (section
+6.1), each ngspice run in a folder of its own, and prints each weight of
+the model less the transistors' weight. The post checks that the
+controller's activity dump holds twelve conversions after calibration and
+that its last conversion lies within one frame of the run's stop time.
 
 .. list-table::
    :header-rows: 1
@@ -143,6 +149,26 @@ run's own activity.
      - 132.75 / 132.75
      - 132.00 / 132.25
      - 133.00 / 133.00
+   * - Model's weight w1_hi / w1_lo, same bench (LSB)
+     - 
+     - 260.00 / 259.00
+     - 258.25 / 257.00
+     - 260.25 / 259.25
+   * - Model's weight w2_hi / w2_lo, same bench (LSB)
+     - 
+     - 132.75 / 133.00
+     - 132.00 / 132.00
+     - 132.75 / 133.00
+   * - Model less transistors, w1_hi / w1_lo (LSB)
+     - +-2
+     - +0.25 / +0.25
+     - 0.00 / -0.50
+     - -0.50 / -0.25
+   * - Model less transistors, w2_hi / w2_lo (LSB)
+     - +-2
+     - 0.00 / +0.25
+     - 0.00 / -0.25
+     - -0.25 / 0.00
    * - Code span, 255 plus the four weights
      - 1030 (design review)
      - 1039.00
@@ -189,7 +215,9 @@ run's own activity.
      - 69.3
      - 16.7
 
-Both linearity rows, the slope and the code span are met at every corner.
+Both linearity rows, the slope, the code span and the four weight rows are
+met at every corner; no weight of the model lies more than 0.50 LSB from
+the transistors' (note "The model's weights lay below the transistors'").
 The usable full scale is read from the fitted line, as the differential
 inputs at which it reaches codes -0.5 and 1022.5, because the twelve levels
 stop at +-0.55 V. The output therefore clips within 1.7 % of the
@@ -417,19 +445,28 @@ The model (``model/millrace_model.sv``) carries each stage as its gain, a
 third-order term, its offset, the sub-DAC level of each code, both
 comparator thresholds and its input-referred noise, and the SAR as its LSB,
 its offset and its comparator noise, with fixed seeds. The ``model`` bench
-(``measure/model_bench.tcl``) takes every parameter from its own block runs
-at the same corner, through the corner's header and cell netlists, with the
-stage-1 core extracted:
+(``measure/model_bench.tcl``) takes every parameter from its own decks at
+the same corner (``measure/model_run.tcl``), through the corner's header
+and cell netlists, with the stage-1 core extracted, one deck after the
+other on one thread each:
 
-- ``residue`` gives both stages' transfers. Stage 1 is fitted from its input
-  to its residue at stage 2's sampling instant, and stage 2 from that residue
-  to its own output before the SAR samples it, each with one level per code.
-  The calibration levels are the ladder's taps.
-- ``sar`` gives the SAR's LSB and offset from its nine codes.
+- ``model_chain`` gives both stages and the SAR from one run: the
+  converter's top cell with its ladder on the package's 10 ohm references,
+  OTA2 driving the SAR and the controller's phases and SAR logic
+  co-simulated, at ten levels. Stage 1 is fitted from its input to its
+  residue at stage 2's sampling instant, stage 2 from that residue to its
+  output before the SAR samples it, and the SAR from that output to its
+  codes. The calibration levels are the ladder's taps. A reset across every
+  frame boundary keeps the controller from starting its calibration (note
+  "The model's weights lay below the transistors'").
 - ``thresholds`` gives the trip points without mismatch, which stage 2
   shares because both stages use the same sub-ADC cell.
 - ``comparator`` and ``noise`` give the SAR comparator's noise and the
   sampled and OTA noise of each stage.
+
+The converter bench runs its own copy of the same decks and calibration
+beside the transistors at each corner, and prints the difference of each
+weight (section 4).
 
 The controller (``rtl/millrace_ctrl.sv``) then runs with the model in Icarus
 (``benches/model_tb.sv``): calibration at power-up, a -1 dBFS sine of 1021
@@ -439,7 +476,7 @@ four parameters (IEEE Std 1241-2001, section 4.1.4.3) and
 ``measure/code_density.tcl`` takes INL and DNL from the histogram.
 
 The table gives the model's figures, one ``signoff sim`` run of ``model``
-a corner on the committed circuit.
+a corner on the committed circuit and benches.
 
 .. list-table::
    :header-rows: 1
@@ -451,19 +488,19 @@ a corner on the committed circuit.
      - ff_hot
    * - SNDR (dB)
      - 56 (59 stretch)
-     - 58.06
-     - 58.37
-     - 58.22
+     - 59.69
+     - 60.34
+     - 59.11
    * - INL (LSB)
      - 1.5
-     - 0.62
-     - 0.61
-     - 0.55
+     - 0.38
+     - 0.32
+     - 0.54
    * - Lowest DNL (LSB)
      - -1
-     - -0.45
-     - -0.35
-     - -0.57
+     - -0.17
+     - -0.11
+     - -0.19
    * - Missing codes
      - 0
      - 0
@@ -471,24 +508,29 @@ a corner on the committed circuit.
      - 0
    * - Weights w1_hi / w1_lo (LSB)
      - 
-     - 259.50 / 258.50
-     - 257.50 / 256.50
-     - 259.75 / 258.75
+     - 260.00 / 259.00
+     - 258.25 / 257.00
+     - 260.25 / 259.25
    * - Weights w2_hi / w2_lo (LSB)
      - 
-     - 132.25 / 132.75
-     - 131.50 / 131.75
-     - 132.25 / 132.75
+     - 132.75 / 133.00
+     - 132.00 / 132.00
+     - 132.75 / 133.00
    * - Stage 1 and stage 2 gain
      - 
-     - 2.0044 / 2.0566
-     - 2.0030 / 2.0566
-     - 2.0051 / 2.0560
-   * - Largest residue off the stage fits (mV)
+     - 2.0044 / 2.0568
+     - 2.0032 / 2.0568
+     - 2.0051 / 2.0563
+   * - Largest point off the stage fits, stage 1 / stage 2 (mV)
      - 
-     - 0.0089 / 0.0055
-     - 0.1330 / 0.0109
-     - 0.0130 / 0.0187
+     - 0.0069 / 0.5409
+     - 0.0863 / 0.0809
+     - 0.0044 / 0.9698
+   * - SAR LSB from its codes / from its top plates (mV)
+     - 
+     - 4.7653 / 4.8046
+     - 4.7950 / 4.8060
+     - 4.7637 / 4.8026
 
 The plots below come from the ``model`` run at tt in the table, drawn by
 ``doc/plots.tcl`` with gnuplot from that run's records (``make plots
@@ -502,17 +544,20 @@ deck on the extracted core.
 
 .. image:: stage1_residue.png
 
-The weights are those that the controller measured with the model. Against
-the converter bench's transistor weights at the same corner (section 4),
-from separate runs, the model's lie 0 to 0.50 LSB lower at tt and 0.25 to
-1.00 LSB lower at ss_cold and ff_hot. The rows that bound this difference
-need both in one bench and are not built. The SNDR stretch row of 59 dB is
-missed at every corner. The DNL plot shows why: each stage-2 transition
-carries a step of up to 0.6 LSB, because every weight is measured once, in
-quarter LSB, from levels that carry the model's noise. The same bench gave
-60.46 dB at tt with the SAR's top-plate sampling and 60.54 dB with
-Cs2 = 1.056 Cf2, so the SNDR moves by about 2 dB with the weights that one
-calibration happens to measure.
+The weights are those that the controller measured with the model. The
+converter bench computes the same weights from its own copy of the model's
+decks beside the transistors (section 4), and they lie within 0.50 LSB of
+the transistors' at every corner. All four figures moved from the model's
+earlier residue and sar decks (58.06 to 58.37 dB, INL 0.55 to 0.62 LSB,
+lowest DNL -0.35 to -0.57 LSB): the SAR's LSB now comes from the chain deck
+with the converter's references, which raised the model's weights by 0.25
+to 0.75 LSB, and the SNDR moves by about 2 dB with the weights that one
+calibration happens to measure, because every weight is measured once, in
+quarter LSB, from levels that carry the model's noise. The SNDR stretch row
+of 59 dB is met at every corner in these runs. Stage 2's points lie up to
+0.97 mV off its fit, against 0.02 mV in the earlier residue deck, because
+the SAR now converts and its array meets stage 2 at each track in the
+state of the previous code.
 
 6.2 Controller
 ~~~~~~~~~~~~~~
@@ -571,14 +616,15 @@ slack at the slow corner and 5.04 ns and 0.066 ns at the fast corner, with
 
 The table gives the wall time of every bench that ``signoff run``
 simulates, per corner, from one run of each while six to nine other
-simulations shared the machine's eight cores. Each ngspice run holds one
-thread, so its wall time is close to its CPU time on a machine with a core
-to spare and longer on a loaded one. The converter and residue times are
-ngspice's own analysis time (``rusage all``), which is also wall time, with
-the accepted timepoints beside them, since those do not move with the
-load. The converter, residue and model were timed on the committed circuit, the
-others before the SAR moved to bottom-plate sampling. The fault reruns the
-stability bench, so its time is taken from that bench.
+simulations shared the machine's eight cores. These are wall times, not CPU
+times: ngspice's "Total analysis time" (``rusage all``) is elapsed time, and
+the model's deck times are taken around each ngspice process. Each ngspice
+run holds one thread, so its CPU time is at most its wall time. The
+converter, residue and model decks carry their accepted timepoints, since
+those do not move with the load. The converter and model rows were timed on
+the committed circuit and benches, the others before the SAR moved to
+bottom-plate sampling. The fault reruns the stability bench, so its time is
+taken from that bench. The CPU time of a whole CI run is in the README.
 
 .. list-table::
    :header-rows: 1
@@ -589,12 +635,42 @@ stability bench, so its time is taken from that bench.
      - ff_hot (min)
      - Total (min)
      - Time-out (min)
-   * - ``converter``, analysis time (accepted timepoints)
-     - 58.6 (62,295)
-     - 61.7 (62,918)
-     - 57.5 (62,453)
-     - 177.8
+   * - ``converter``, transistor deck, analysis time (accepted timepoints)
+     - 51.0 (62,295)
+     - 54.4 (62,918)
+     - 50.3 (62,453)
+     - 155.7
      - 110
+   * - ``converter``, beside it: model's ``model_chain`` deck (accepted timepoints)
+     - 25.9 (31,848)
+     - 27.1 (32,099)
+     - 25.1 (31,967)
+     - 78.1
+     - 
+   * - ``converter``, beside it: ``thresholds``, ``comparator``, ``noise`` decks
+     - 0.8
+     - 0.9
+     - 0.9
+     - 2.6
+     - 
+   * - ``model``, ``model_chain`` deck
+     - 25.4
+     - 29.7
+     - 28.0
+     - 83.1
+     - 
+   * - ``model``, ``thresholds``, ``comparator`` and ``noise`` decks
+     - 0.6, 0.1, 0.1
+     - 0.7, 0.1, 0.1
+     - 0.6, 0.1, 0.1
+     - 2.5
+     - 
+   * - ``model`` (whole command, with Icarus, sine and code density)
+     - 28.6
+     - 32.9
+     - 31.1
+     - 92.6
+     - 100
    * - ``residue`` (extracted core, ``signoff/mdac1_core.toml``), analysis time
      - 20.6
      - 20.0
@@ -625,12 +701,6 @@ stability bench, so its time is taken from that bench.
      - 0.2
      - 0.6
      - 20
-   * - ``model`` (whole command)
-     - 36
-     - 37
-     - 36
-     - 109
-     - 100
    * - ``flow`` (two cores, once)
      - 4.5
      - 
@@ -650,16 +720,17 @@ stability bench, so its time is taken from that bench.
      - 7.5
      - 15
 
-The converter bench misses its target of 25 minutes a corner
-(doc/notes/converter-runtime.rst) and the model bench its 10 minutes a
-corner, because its residue deck repeats the residue bench's 16 levels. A
-clean-clone CI run's wall time and CPU time are given in the README, and
-all three targets stand in ``signoff/pending``. The benches that no row
-reads (``residue`` and ``residue2`` in ``signoff/millrace.toml``,
-``switch``, ``comparator``, ``ota``, ``phases``, ``sar`` and ``demo``) are
-not run by ``signoff run``. At tt the residue takes the time above, and
-the others 21.1 (analysis time), 0.3, 0.1, 2.9, 2.6, about 10 and not
-timed minutes.
+The converter bench's two sides run at the same time, so its wall time is
+that of its transistor deck plus the post, and it holds two cores for the
+first half of it. The converter bench misses its target of 25 minutes a
+corner (doc/notes/converter-runtime.rst) and the model bench its 15-minute
+aim and the 10 minutes it is held to, because its chain deck carries the
+extracted core, both stages and the co-simulated SAR for 1.7 us. All three
+stand in ``signoff/pending``. The benches that no row reads (``residue``
+and ``residue2`` in ``signoff/millrace.toml``, ``switch``,
+``comparator``, ``ota``, ``phases``, ``sar`` and ``demo``) are not run by
+``signoff run``. At tt the residue takes the time above, and the others
+21.1 (analysis time), 0.3, 0.1, 2.9, 2.6, about 10 and not timed minutes.
 
 
 8 Open items

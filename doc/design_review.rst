@@ -188,8 +188,13 @@ and "not yet run" means that the part it guards is not built.
      - The converter bench is a plain deck, so it cannot run the model's
        block decks on the netlists that signoff simulates.
      - blocks the agreement rows
-     - The converter bench becomes a command bench with the model.
-     - Not yet built; the four weight rows stand in ``signoff/pending``.
+     - The converter bench is a command bench (``measure/converter_bench.tcl``)
+       that builds its decks from signoff's corner header and cell
+       netlists, runs the transistor deck and, beside it, the model's own
+       decks and calibration, and prints each weight's difference.
+     - Rows ``weight_stage1_high`` to ``weight_stage2_low`` at every corner:
+       +0.25 to -0.50 LSB (converter bench, one ``signoff sim`` run a
+       corner).
    * - R17
      - A change to the bootstrapped switch after drawing means drawing the
        core again.
@@ -259,13 +264,16 @@ and "not yet run" means that the part it guards is not built.
        deck without a ladder, so its weights lay 1.75 to 2.75 LSB below the
        transistors' at ss_cold.
      - fails the agreement rows
-     - In part: the ladder now draws about 92 uA, so the drop is about
-       1.8 mV in both decks that carry it. The model's own decks with the
-       converter's reference loading, and the agreement rows in one bench,
-       are not built.
-     - From separate runs, the model's weights lie 0 to 1.00 LSB below the
-       transistors' at the three corners (``model`` and ``converter``);
-       the four weight rows stand in ``signoff/pending``.
+     - The model takes both stage fits and the SAR from one deck of its
+       own, ``model_chain``: the converter's top cell with its ladder on
+       the 10 ohm references, OTA2 driving the SAR and the controller
+       co-simulated, ten levels, no correction factor (note "The model's
+       weights lay below the transistors'"). The SAR's LSB comes from its
+       codes; a fit on its top plates put the weights up to 2.25 LSB low,
+       for a reason not found.
+     - Converter bench, rows ``weight_stage1_high`` to
+       ``weight_stage2_low``: model less transistors +0.25 to -0.50 LSB at
+       tt, ss_cold and ff_hot.
    * - R24
      - At a slope of 1.057 codes per ideal LSB the output reached code 1023
        at +0.566 V at tt, 5.6 % inside full scale. The top plates'
@@ -286,29 +294,39 @@ and "not yet run" means that the part it guards is not built.
        and the model bench's three ``sar`` decks all wrote one file in the
        project's root, so decks side by side would read a mixed dump.
      - wrong record and power
-     - Each deck of the model bench runs in a folder of its own under the
-       bench's run folder. The converter bench's deck runs in its own run
-       folder, and its post checks that the dump holds twelve conversions
-       after calibration.
-     - ``model`` at three corners side by side; converter bench at every
-       corner. The converter as a command bench with the model's decks is
-       not built (R16).
+     - Every ngspice process of the converter and model benches runs in a
+       folder of its own under the bench's run folder
+       (``measure/model_run.tcl``). The converter's post reads the dump of
+       its transistor folder, checks that it holds twelve conversions after
+       calibration, and that its last conversion lies within one frame of
+       the deck's stop time.
+     - Converter bench at every corner (raw record and controller power
+       from the transistor folder's dump); ``model`` bench.
    * - R26
      - A circuit fault judged by a model row would rerun the model bench at
        every corner after the converter, about 110 minutes of wall time.
      - blocks CI
-     - No fault is planted on a model row yet; the second circuit fault
-       stands in ``signoff/pending``.
-     - Not yet covered.
+     - No fault is planted on a model row, and the second circuit fault has
+       left ``signoff/pending``. That the model's figures follow the
+       circuit is shown by a scratch run at a review instead: with both
+       halves of stage 2's feedback capacitor at one unit instead of two
+       (``cells/mdac2.sp``), the model bench at tt fitted a stage-2 gain of
+       3.04 instead of 2.026 and gave 25.8 dB, an INL of 26.1 LSB and 16
+       missing codes, against 60.46 dB, 0.27 LSB and none ("millrace-adc design review
+       of the architecture plan", R26). That scratch run was not repeated on the model's
+       new chain deck.
+     - The design review's scratch run.
    * - R27
      - The run-time table gave ngspice's analysis time, which is elapsed
        time, as CPU time, and Magic's extraction holds every finger as its
        own device (470 MOS in the core against 194 in its schematic).
      - wrong figures
-     - The datasheet's run-time table labels wall and CPU time as what
-       they are and gives ngspice's accepted timepoints. An extraction
-       that merges fingers is not built.
-     - Datasheet, section 7.
+     - The datasheet's run-time table says that its figures are wall
+       times, with ngspice's accepted timepoints beside them, and the README
+       gives a clean-clone CI run's wall time and CPU time (user and system
+       time of ``.ci/run`` and its children). An extraction that merges
+       fingers was not attempted.
+     - Datasheet, section 7; README, running it.
    * - R28
      - The switches of b2 and b1 took vcm but shared the input's boosted
        gate, which rises to about vdd above the input: with the input at

@@ -4,7 +4,8 @@
 
 # tclsh doc/plots.tcl RUN_FOLDER
 # RUN_FOLDER is the folder of one model bench run (sine.txt, density.txt
-# and model_residue.log). The plots are written into doc/ with gnuplot.
+# and model_chain/model_chain.log). The plots are written into doc/ with
+# gnuplot.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. measure sine_fit.tcl]
@@ -102,13 +103,14 @@ unset multiplot
 # Stage-1 residue
 # --------------------------------------------------------------------------
 
+set levels 10
 set names {}
-for {set k 1} {$k <= 16} {incr k} {
+for {set k 1} {$k <= $levels} {incr k} {
     lappend names vin$k res$k hi$k lo$k
 }
-set found [figures::read_log [file join $run model_residue.log] $names]
+set found [figures::read_log [file join $run model_chain model_chain.log] $names]
 set rows {}
-for {set k 1} {$k <= 16} {incr k} {
+for {set k 1} {$k <= $levels} {incr k} {
     set code [model_fit::decision [dict get $found hi$k] [dict get $found lo$k]]
     lappend rows [list [dict get $found vin$k] [dict get $found res$k] $code]
 }

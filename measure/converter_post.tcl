@@ -8,8 +8,13 @@ source [file join $here figures.tcl]
 source [file join $here power.tcl]
 source [file join $here record.tcl]
 
+# Arguments: the transistor run's folder, which holds its log and the
+# controller's activity dump, and the name of its log.
+lassign $argv folder log_name
+set folder [file normalize $folder]
 set levels 12
-set log [file join $env(SIGNOFF_DIR) run.log]
+set log [file join $folder $log_name]
+set dump [file join $folder ctrl.vcd]
 
 set names {}
 for {set k 1} {$k <= $levels} {incr k} {
@@ -49,7 +54,7 @@ foreach {name expected} {t_dvalid1 2275.0 t_dvalid12 3375.0} {
 
 # Every calibration frame and every conversion as the controller saw it,
 # from its activity dump.
-set conversions [record::conversions [file join $env(SIGNOFF_DIR) ctrl.vcd]]
+set conversions [record::conversions $dump]
 foreach conversion $conversions {
     puts [record::format_line $conversion]
 }
@@ -61,6 +66,19 @@ foreach conversion $conversions {
 }
 if {$live_after_cal < $levels} {
     error "the activity dump holds $live_after_cal conversions after calibration, not $levels"
+}
+
+# The dump is this run's own only if it runs to this run's end: its last
+# conversion must fall within one frame of the deck's stop time.
+set deck_text [read [set handle [open [file join benches converter.sp] r]]]
+close $handle
+if {![regexp -line {^tran\s+\S+\s+([0-9.]+)n\y} $deck_text -> stop_ns]} {
+    error "no tran line with a stop time in ns in benches/converter.sp"
+}
+set last_ns [dict get [lindex $conversions end] time_ns]
+if {$last_ns < $stop_ns - 100.0 || $last_ns > $stop_ns} {
+    error [format "the activity dump's last conversion is at %.1f ns, not within one frame\
+        before the run's stop at %.1f ns: the dump is not this run's own" $last_ns $stop_ns]
 }
 
 # --------------------------------------------------------------------------
@@ -150,7 +168,7 @@ set corner_lib [dict create tt typ_1p20V_25C ss slow_1p08V_125C ff fast_1p32V_m4
 set env(CTRL_LIBERTY) [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
     sg13g2_stdcell_[dict get $corner_lib $env(SIGNOFF_PROCESS)].lib]
 set env(CTRL_NETLIST) [file join build rtl millrace_ctrl.v]
-set env(CTRL_VCD) [file join $env(SIGNOFF_DIR) ctrl.vcd]
+set env(CTRL_VCD) $dump
 foreach name {CTRL_NETLIST CTRL_VCD} {
     if {![file readable $env($name)]} {
         error "no $env($name): run make first, and check that the co-simulation dumped its activity"

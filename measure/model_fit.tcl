@@ -111,3 +111,59 @@ proc model_fit::sar {inputs codes} {
     set lsb [expr {1.0 / $slope}]
     return [dict create lsb $lsb offset [expr {(128.0 - $intercept) * $lsb}]]
 }
+
+# Fits the SAR from its top plates instead of its codes alone. Before its
+# eighth decision the array holds the trial code T (b7..b1 decided, b0 set),
+# and its top plates sit at
+#   top = gain * (input - (T - 128) * lsb) + constant,
+# so a linear fit of top against input and T gives the LSB without the
+# half-code quantisation of the codes. The offset, the input at which the
+# transition from 127 to 128 falls, comes from the codes as the mean of
+# each code's bin centre with that LSB, so that it holds the comparator's
+# own offset. Returns lsb (V), offset (V) and gain (top plates per input).
+proc model_fit::sar_plates {inputs trials tops codes} {
+    Numbers inputs $inputs
+    Numbers trials $trials
+    Numbers tops $tops
+    Numbers codes $codes
+    set count [llength $inputs]
+    if {[llength $trials] != $count || [llength $tops] != $count || [llength $codes] != $count} {
+        error "$count inputs against [llength $trials] trial codes, [llength $tops] top-plate\
+               voltages and [llength $codes] codes"
+    }
+    if {$count < 4} {
+        error "a SAR fit needs at least 4 points, not $count"
+    }
+    foreach trial $trials code $codes {
+        set trial [expr {round($trial)}]
+        set code [expr {round($code)}]
+        if {$trial % 2 != 1 || $trial / 2 != $code / 2 || $code < 0 || $code > 255} {
+            error "code $code does not follow from trial code $trial"
+        }
+    }
+
+    # The trial code follows the input to within one code, so the fit takes
+    # the input in codes of the code fit's LSB and the trial code as its
+    # distance from that, which keeps the columns apart and alike in size.
+    set guess [dict get [sar $inputs $codes] lsb]
+    set matrix {}
+    foreach x $inputs trial $trials {
+        set in_codes [expr {$x / $guess}]
+        lappend matrix [list $in_codes [expr {round($trial) - 128.0 - $in_codes}] 1.0]
+    }
+    lassign [math::linearalgebra::leastSquaresSVD $matrix $tops] along per_code constant
+    set gain [expr {($along - $per_code) / $guess}]
+    if {$gain <= 0.0} {
+        error "the top plates fall as the input rises (gain $gain)"
+    }
+    set lsb [expr {-$per_code / $gain}]
+    if {$lsb <= 0.0} {
+        error "the top plates rise with the trial code (lsb $lsb V)"
+    }
+
+    set sum 0.0
+    foreach x $inputs code $codes {
+        set sum [expr {$sum + $x - (round($code) + 0.5 - 128.0) * $lsb}]
+    }
+    return [dict create lsb $lsb offset [expr {$sum / $count}] gain $gain]
+}

@@ -147,4 +147,59 @@ test sar-garbled "a garbled code fails" -body {
     model_fit::sar {0.1 0.2 0.3 0.4} {150 172 ? 216}
 } -returnCodes error -match glob -result {*not a finite number}
 
+# An ideal SAR with a 4.4 mV LSB, a 1.5 mV offset and top plates at 0.97 of
+# the input less the array's trial code, at uneven inputs over many bins, so
+# that the trial code is not a straight line in the input.
+proc known_plates {lsb offset gain} {
+    set inputs {}; set trials {}; set tops {}; set codes {}
+    for {set k 0} {$k < 12} {incr k} {
+        set x [expr {-0.25 + 0.0437 * $k + 0.0013 * (($k * $k) % 7)}]
+        set code [expr {int(floor(($x - $offset) / $lsb)) + 128}]
+        set trial [expr {($code / 2) * 2 + 1}]
+        lappend inputs $x
+        lappend trials $trial
+        lappend codes $code
+        lappend tops [expr {$gain * ($x - ($trial - 128) * $lsb - $offset) + 0.003}]
+    }
+    return [list $inputs $trials $tops $codes]
+}
+
+test plates-known "LSB, offset and gain of an ideal SAR from its top plates" -body {
+    set fit [model_fit::sar_plates {*}[known_plates 0.0044 0.0015 0.97]]
+    list [near [dict get $fit lsb] 0.0044 1e-9] [near [dict get $fit gain] 0.97 1e-9] \
+        [near [dict get $fit offset] 0.0015 0.0008]
+} -result {1 1 1}
+
+test plates-double-lsb "twice the LSB is found as twice" -body {
+    set fit [model_fit::sar_plates {*}[known_plates 0.0088 0.0 0.97]]
+    near [dict get $fit lsb] 0.0088 1e-9
+} -result 1
+
+test plates-negative-offset "a negative offset keeps its sign" -body {
+    set fit [model_fit::sar_plates {*}[known_plates 0.0044 -0.0015 0.97]]
+    near [dict get $fit offset] -0.0015 0.0008
+} -result 1
+
+test plates-swapped "top plates of swapped sign fail" -body {
+    lassign [known_plates 0.0044 0.0 0.97] inputs trials tops codes
+    model_fit::sar_plates $inputs $trials [lmap top $tops {expr {-$top}}] $codes
+} -returnCodes error -match glob -result {*fall as the input rises*}
+
+test plates-mismatch "a code that its trial code cannot give fails" -body {
+    lassign [known_plates 0.0044 0.0 0.97] inputs trials tops codes
+    model_fit::sar_plates $inputs $trials $tops [lreplace $codes 3 3 [expr {[lindex $codes 3] + 2}]]
+} -returnCodes error -match glob -result {*does not follow from trial code*}
+
+test plates-short "three points fail" -body {
+    model_fit::sar_plates {0.1 0.2 0.3} {151 173 195} {0.001 0.002 0.001} {150 172 194}
+} -returnCodes error -match glob -result {*at least 4 points*}
+
+test plates-garbled "a garbled top-plate voltage fails" -body {
+    model_fit::sar_plates {0.1 0.2 0.3 0.4} {151 173 195 217} {0.001 nan 0.001 0.002} {150 172 194 216}
+} -returnCodes error -match glob -result {*not a finite number}
+
+test plates-missing "a missing top-plate voltage fails" -body {
+    model_fit::sar_plates {0.1 0.2 0.3 0.4} {151 173 195 217} {0.001 0.002 0.001} {150 172 194 216}
+} -returnCodes error -match glob -result {*3 top-plate*}
+
 cleanupTests

@@ -46,11 +46,11 @@ which come from the release before, whose controller is unchanged.
 | OTA2 phase margin in hold | 60 deg | 69.6 deg | schematic | stability, all three (worst ff_hot) | met |
 | CM loop phase margin, stage 1 / 2 | 45 deg | 110.7 / 108.7 deg | extracted core / schematic | stability, all three | met |
 | CM start-up, stage 1 / 2 | 500 ns | 379 / 419 ns | extracted core / schematic | startup, all three | met |
-| weights, model against transistors | +-2 LSB | | | | not built: the converter bench does not run the model beside the transistors |
-| model SNDR, -1 dBFS near Nyquist | 56 dB | 58.06 dB | model from block runs | model, all three (worst tt) | met |
-| model INL | 1.5 LSB | 0.62 LSB | model from block runs | model, all three (worst tt) | met |
-| model lowest DNL | -1 LSB | -0.57 LSB | model from block runs | model, all three (worst ff_hot) | met |
-| model missing codes | 0 | 0 | model from block runs | model, all three | met |
+| weights, model against transistors | +-2 LSB | -0.50 to +0.25 LSB | model from its own decks against transistors | converter, all three (worst w1_lo at ss_cold, w1_hi at ff_hot) | met |
+| model SNDR, -1 dBFS near Nyquist | 56 dB | 59.11 dB | model from its own decks | model, all three (worst ff_hot) | met |
+| model INL | 1.5 LSB | 0.54 LSB | model from its own decks | model, all three (worst ff_hot) | met |
+| model lowest DNL | -1 LSB | -0.19 LSB | model from its own decks | model, all three (worst ff_hot) | met |
+| model missing codes | 0 | 0 | model from its own decks | model, all three | met |
 | logic bench failures / checks | 0 / 1,000 | 0 / 3,013 | RTL with the model | logic | met |
 | reset test unknown outputs / checks | 0 / 100 | 0 / 1,393 | RTL | reset | met |
 | flow routing / antenna violations | 0 / 0 | 0 / 0 | stock OpenROAD flow | flow | met |
@@ -70,11 +70,14 @@ fixed mismatch seeds at tt, calibration kept the DC error at 0.83 to
 1.17 LSB (`make mismatch`, run on an earlier circuit with top-plate
 sampling in the SAR and the schematic core).
 
-The stretch rows are missed: noise is 143.2 uV rms against 110 uV, and the
-model's SNDR is 58.06 to 58.37 dB against 59 dB. The model, logic, reset and
-flow figures come from one `signoff sim` run of each bench; the model's
-parameters come from its own block runs at each corner (datasheet,
-section 6). The converter's own figures at each corner, its weights and its
+The noise stretch row is missed (143.2 uV rms against 110 uV); the model's
+SNDR stretch row of 59 dB is met, 59.11 to 60.34 dB. The model, logic, reset
+and flow figures come from one `signoff sim` run of each bench; the model's
+parameters come from its own decks at each corner, both stages and the SAR
+from one deck with the converter's references (datasheet, section 6). The
+converter bench runs its own copy of those decks beside the transistors and
+holds each of the model's four weights within 2 LSB of the transistors';
+they lie within 0.50 LSB. The converter's own figures at each corner, its weights and its
 run times are in the datasheet (doc/datasheet.rst), and everything not met
 or not built stands in `signoff/pending`.
 
@@ -104,7 +107,8 @@ On a machine with the tools listed below:
 
 Longer runs, outside CI:
 
-    make converter      # the whole converter bench at tt
+    make converter      # the whole converter bench at tt, the model's
+                        # decks and calibration beside the transistors
     make mismatch       # the converter at tt with three fixed mismatch seeds
     make crossings      # block benches, residue and noise at the corner
                         # crossings, well over an hour
