@@ -85,6 +85,18 @@ proc model_run::make_deck {root deck folder} {
         if {[regexp -nocase {^\s*\.control\s*$} $line]} {
             set line ".control\nset num_threads=1"
         }
+        # ngspice lowercases a d_cosim model's sim_args, so a project under
+        # a path with capitals would co-simulate nothing: the co-simulated
+        # file is copied into the run's folder, the working folder of its
+        # ngspice, and named there without a path.
+        if {[regexp {sim_args=\["\$ROOT/([^"]+)"\]} $line -> relative]} {
+            set name [file tail $relative]
+            if {$name ne [string tolower $name]} {
+                error "the co-simulated file $relative has capitals in its name"
+            }
+            file copy -force [file join $root $relative] [file join $folder $name]
+            set line [string map [list "\$ROOT/$relative" $name] $line]
+        }
         lappend body [string map [list {$ROOT} $root] $line]
     }
     set body [join $body \n]
