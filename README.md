@@ -123,12 +123,20 @@ Longer runs, outside CI:
 side. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that every failure is listed in
 `signoff/pending`, which `.ci/run` prints.
 
-A clean-clone run of `.ci/run` (empty HOME, eight cores) took 56.6 minutes
-of wall time and 329.4 CPU-minutes (user and system time of `.ci/run` and
-its children, from `/usr/bin/time -v`). It ended with `SIGNOFF PASS` for
-`mdac1_core` and `SIGNOFF OPEN` for `millrace`, whose open items are the
-four weight rows of `signoff/pending`. The converter bench's analysis took
-3,136, 3,292 and 3,084 s of wall time at tt, ss_cold and ff_hot in that run.
+A clean-clone run of `.ci/run` of commit 9978daf (empty HOME, eight cores)
+took 79.7 minutes of wall time and 508.0 CPU-minutes (user and system time
+of `.ci/run` and its children, from `/usr/bin/time -v`), against CI's
+targets of 75 minutes and 400 CPU-minutes. It passed (exit 0) but missed both targets,
+which stand in `signoff/pending`. It ended with `SIGNOFF PASS` for both
+`mdac1_core` and `millrace`: every row of the specification, the four
+weight rows included, was met at every corner, and both planted faults
+were caught; the rows left in `signoff/pending` are the project's own
+budgets, crossings and run times, which `signoff` does not judge. The
+clean clone has no `../shared`, so the lock check was not applicable there;
+`signoff lock` passes in the project tree. The
+converter bench's transistor deck took 4,348, 4,605 and 4,422 s of analysis
+time (wall) at tt, ss_cold and ff_hot in that run, with the model's decks
+and the other benches sharing the machine.
 
 ## Tools
 
