@@ -108,7 +108,10 @@ core extracted from its layout and the deck at reltol 1e-4. The linearity
 figure is the largest distance of the twelve DC levels' codes from their
 fitted line after calibration. Power is that of every bench source over
 eleven whole conversions plus the controller's power from OpenSTA with the
-run's own activity. The bench (``measure/converter_bench.tcl``) runs the
+run's own activity. OpenSTA takes the controller's share on the synthesised
+netlist of ``make synth``, which has no clock tree and no wiring, so the
+routed controller's 41 clock buffers and its wires are not in the figure
+(section 6.3). The bench (``measure/converter_bench.tcl``) runs the
 transistor deck in one ngspice process and, beside it, the model's own
 decks and the model's calibration in Icarus at the same corner (section
 6.1), each ngspice run in a folder of its own, and prints each weight of
@@ -134,7 +137,7 @@ that its last conversion lies within one frame of the run's stop time.
      - 2.33
      - 1.88
      - 2.79
-   * - of which the controller, OpenSTA (mW)
+   * - of which the controller, OpenSTA on the synthesised netlist (mW)
      - 
      - 0.98
      - 0.78

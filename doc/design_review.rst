@@ -9,8 +9,8 @@ The architecture plan was reviewed before design work started, and a second
 set of cases came later. R13 to R18 come from a review of the work after
 the first landing, R19 was found by the alternating residue bench, R20
 by the converter bench's slope row and R21 by the reset test of the
-synthesised netlist. R22 to R27 come from a review of the landings that
-drew the stage-1 core and built the model, and R28 was found by the
+synthesised netlist. R22 to R27 and R30 come from a review of the landings
+that drew the stage-1 core and built the model, and R28 was found by the
 ``switch`` bench's rail run on the bottom-plate SAR. The
 table below holds every finding: the case that
 fails, its severity, the fix taken and the test or run that covers it. A run
@@ -339,4 +339,11 @@ and "not yet run" means that the part it guards is not built.
      - ``switch`` bench, rail run (``gate_vcm_oxide_v``): 1.13, 1.03 and
        1.21 V at tt, ss_cold and ff_hot, and every crossing in
        doc/crossings.rst.
-
+   * - R30
+     - Behind stage 1 (``residue2``, ss_cold) stage 2's common mode stays
+       within 10 mV of vcm only from about 720 ns. The startup bench drives
+       stage 2 alone.
+     - start-up at power-up
+     - Cause not yet found.
+     - Not yet run on the chain (``chain_cm2_settling`` in
+       ``signoff/pending``).

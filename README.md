@@ -38,14 +38,14 @@ which come from the release before, whose controller is unchanged.
 |---|---|---|---|---|---|
 | DC linearity at tt | 2 LSB | 0.65 LSB | transistors | converter, tt | met |
 | DC linearity | 3 LSB | 0.68 LSB (ff_hot) | transistors | converter, all three | met |
-| power at tt | 4 mW | 2.33 mW | transistors, controller from OpenSTA | converter, tt | met |
+| power at tt | 4 mW | 2.33 mW | transistors, controller from OpenSTA on the synthesised netlist without its clock tree and wiring | converter, tt | met |
 | input-referred noise | 150 uV rms | 143.2 uV rms | schematic, estimate | noise, all three (worst ff_hot) | met |
 | stage-1 residue deviation | 2 mV | 0.139 mV | extracted core | residue of mdac1_core.toml, all three (worst ss_cold) | met |
 | threshold error, high and low | +-75 mV | -22.6 to +25.1 mV | schematic, 30 samples | thresholds, tt | met |
 | OTA1 phase margin in hold | 60 deg | 62.0 deg | extracted core | stability, all three (worst ff_hot) | met |
 | OTA2 phase margin in hold | 60 deg | 69.6 deg | schematic | stability, all three (worst ff_hot) | met |
 | CM loop phase margin, stage 1 / 2 | 45 deg | 110.7 / 108.7 deg | extracted core / schematic | stability, all three | met |
-| CM start-up, stage 1 / 2 | 500 ns | 379 / 419 ns | extracted core / schematic | startup, all three | met |
+| CM start-up, stage 1 / 2 | 500 ns | 379 / 419 ns | extracted core / schematic | startup, all three | stage 1 met; stage 2 met on the startup bench but missed behind stage 1 at ss_cold (about 720 ns, residue2), listed in `signoff/pending` |
 | weights, model against transistors | +-2 LSB | -0.50 to +0.25 LSB | model from its own decks against transistors | converter, all three (worst w1_lo at ss_cold, w1_hi at ff_hot) | met |
 | model SNDR, -1 dBFS near Nyquist | 56 dB | 59.11 dB | model from its own decks | model, all three (worst ff_hot) | met |
 | model INL | 1.5 LSB | 0.54 LSB | model from its own decks | model, all three (worst ff_hot) | met |
