@@ -479,7 +479,13 @@ four parameters (IEEE Std 1241-2001, section 4.1.4.3) and
 ``measure/code_density.tcl`` takes INL and DNL from the histogram.
 
 The table gives the model's figures, one ``signoff sim`` run of ``model``
-a corner on the committed circuit and benches.
+a corner on the committed circuit and benches, each with one calibration.
+The specification's model rows take the worst over the converter bench's
+fixed-seed noise draws, each a power-up calibration followed by its record,
+because a single calibration is one draw of the weights' measurement noise
+(design review, R29). The converter bench does not print those figures
+yet, so the four rows stand in ``signoff/pending``, and ``signoff run`` no
+longer simulates the ``model`` bench because no row reads it.
 
 .. list-table::
    :header-rows: 1
@@ -556,8 +562,8 @@ lowest DNL -0.35 to -0.57 LSB): the SAR's LSB now comes from the chain deck
 with the converter's references, which raised the model's weights by 0.25
 to 0.75 LSB, and the SNDR moves by about 2 dB with the weights that one
 calibration happens to measure, because every weight is measured once, in
-quarter LSB, from levels that carry the model's noise. The SNDR stretch row
-of 59 dB is met at every corner in these runs. Stage 2's points lie up to
+quarter LSB, from levels that carry the model's noise. These runs reach
+the SNDR stretch row's 59 dB at every corner with one calibration each. Stage 2's points lie up to
 0.97 mV off its fit, against 0.02 mV in the earlier residue deck, because
 the SAR now converts and its array meets stage 2 at each track in the
 state of the previous code.
@@ -626,8 +632,9 @@ run holds one thread, so its CPU time is at most its wall time. The
 converter, residue and model decks carry their accepted timepoints, since
 those do not move with the load. The converter and model rows were timed on
 the committed circuit and benches, the others before the SAR moved to
-bottom-plate sampling. The fault reruns the stability bench, so its time is
-taken from that bench. The CPU time of a whole CI run is in the README.
+bottom-plate sampling. The ``model`` rows were timed while ``signoff run``
+still simulated that bench, which it no longer does. The fault reruns the
+stability bench, so its time is taken from that bench. The CPU time of a whole CI run is in the README.
 
 .. list-table::
    :header-rows: 1

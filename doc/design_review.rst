@@ -9,8 +9,8 @@ The architecture plan was reviewed before design work started, and a second
 set of cases came later. R13 to R18 come from a review of the work after
 the first landing, R19 was found by the alternating residue bench, R20
 by the converter bench's slope row and R21 by the reset test of the
-synthesised netlist. R22 to R27 and R30 come from a review of the landings
-that drew the stage-1 core and built the model, and R28 was found by the
+synthesised netlist. R22 to R27 and R29 to R35 come from a review of the
+landings that drew the stage-1 core and built the model, and R28 was found by the
 ``switch`` bench's rail run on the bottom-plate SAR. The
 table below holds every finding: the case that
 fails, its severity, the fix taken and the test or run that covers it. A run
@@ -339,6 +339,19 @@ and "not yet run" means that the part it guards is not built.
      - ``switch`` bench, rail run (``gate_vcm_oxide_v``): 1.13, 1.03 and
        1.21 V at tt, ss_cold and ff_hot, and every crossing in
        doc/crossings.rst.
+   * - R29
+     - Each weight is measured once, so a power-up's SNDR is one draw of the
+       weights' measurement noise. With 1,000 fixed-seed draws a corner on
+       the model, the review put 2, 3 and 18 power-ups below 56 dB at tt,
+       ss_cold and ff_hot ("millrace-adc design review of the architecture
+       plan", R29).
+     - fails the model rows on some power-ups
+     - Not yet built. Each forced-code measurement is to be averaged over N
+       conversions, with the weights kept finer than a quarter LSB. The
+       model rows are judged on the worst over the converter bench's
+       fixed-seed noise draws.
+     - Not yet run. The converter bench prints no model figures yet, and
+       the four model rows stand in ``signoff/pending``.
    * - R30
      - Behind stage 1 (``residue2``, ss_cold) stage 2's common mode stays
        within 10 mV of vcm only from about 720 ns. The startup bench drives
@@ -347,3 +360,49 @@ and "not yet run" means that the part it guards is not built.
      - Cause not yet found.
      - Not yet run on the chain (``chain_cm2_settling`` in
        ``signoff/pending``).
+   * - R31
+     - OTA1 keeps 62.0 deg of phase margin at ff_hot on the extracted core
+       against 60 deg, because the drawn wiring loads each output with about
+       215 fF. Stage 2 and the SAR still carry wire estimates that the drawn
+       core showed 7 to 10 times low.
+     - margins at risk
+     - Not yet built. Stage 2's core and the SAR array are to be drawn, and
+       OTA1 compensated for at least 65 deg on the extraction.
+     - ``stability`` at every corner on the extracted stage-1 core; not yet
+       run at the crossings on the extracted cores.
+   * - R32
+     - An input held at its level before the supplies drives about 1 mA
+       into the unpowered switches' junctions and pulls the ladder's inner
+       nodes to 0.25 V. The benches ramp their inputs with the supplies, so
+       no run shows a driven input at power-up.
+     - power sequencing
+     - Not yet built. A power-up and a power-down with the input at both
+       rails, and the injected current, are to be given in the datasheet.
+     - Not yet run.
+   * - R33
+     - Drawing stage 2 would leave the fault ``ota2_zero_resistor`` editing
+       a schematic that no bench reads. Two more drawn cores bring
+       ``residue2`` and ``sar`` into CI. A merged-finger extraction could
+       drop OTA1's output load, and a logic bench without the model's noise
+       passes a truncated mean.
+     - blocks the faults check and CI
+     - Not yet built. Stage 2 and the SAR array are not drawn, and no
+       merged-finger extraction or averaging exists.
+     - Not yet run.
+   * - R34
+     - A power-down could stop the clock mid-frame and resume on an
+       unsettled chain, weights written back would be overwritten by the
+       calibration at every release of ``rst_n``, and the kit's clock-gate
+       cells are dont_use.
+     - wrong codes after a power-down
+     - Not yet built. The converter has no power-down mode.
+     - Not yet run.
+   * - R35
+     - At tt a coherent -1 dBFS sine of 31 cycles in 64 frames through the
+       transistors after calibration gave 58.05 dB, against 59.26 dB from
+       the model with its noise off and the same weights. 14 of 64 codes
+       differed by one.
+     - model fidelity
+     - Not yet built. Transistor sines near Nyquist and at a low frequency
+       are to be compared code by code with the model.
+     - Not yet run.

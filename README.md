@@ -47,10 +47,10 @@ which come from the release before, whose controller is unchanged.
 | CM loop phase margin, stage 1 / 2 | 45 deg | 110.7 / 108.7 deg | extracted core / schematic | stability, all three | met |
 | CM start-up, stage 1 / 2 | 500 ns | 379 / 419 ns | extracted core / schematic | startup, all three | stage 1 met; stage 2 met on the startup bench but missed behind stage 1 at ss_cold (about 720 ns, residue2), listed in `signoff/pending` |
 | weights, model against transistors | +-2 LSB | -0.50 to +0.25 LSB | model from its own decks against transistors | converter, all three (worst w1_lo at ss_cold, w1_hi at ff_hot) | met |
-| model SNDR, -1 dBFS near Nyquist | 56 dB | 59.11 dB | model from its own decks | model, all three (worst ff_hot) | met |
-| model INL | 1.5 LSB | 0.54 LSB | model from its own decks | model, all three (worst ff_hot) | met |
-| model lowest DNL | -1 LSB | -0.19 LSB | model from its own decks | model, all three (worst ff_hot) | met |
-| model missing codes | 0 | 0 | model from its own decks | model, all three | met |
+| model SNDR, -1 dBFS near Nyquist | 56 dB | 59.11 dB, one calibration | model from its own decks | model, all three (worst ff_hot) | pending, as the row takes the worst over the converter bench's noise draws, which that bench does not print yet |
+| model INL | 1.5 LSB | 0.54 LSB, one calibration | model from its own decks | model, all three (worst ff_hot) | pending, as for SNDR |
+| model lowest DNL | -1 LSB | -0.19 LSB, one calibration | model from its own decks | model, all three (worst ff_hot) | pending, as for SNDR |
+| model missing codes | 0 | 0, one calibration | model from its own decks | model, all three | pending, as for SNDR |
 | logic bench failures / checks | 0 / 1,000 | 0 / 3,013 | RTL with the model | logic | met |
 | reset test unknown outputs / checks | 0 / 100 | 0 / 1,393 | RTL | reset | met |
 | flow routing / antenna violations | 0 / 0 | 0 / 0 | stock OpenROAD flow | flow | met |
@@ -70,9 +70,16 @@ fixed mismatch seeds at tt, calibration kept the DC error at 0.83 to
 1.17 LSB (`make mismatch`, run on an earlier circuit with top-plate
 sampling in the SAR and the schematic core).
 
-The noise stretch row is missed (143.2 uV rms against 110 uV); the model's
-SNDR stretch row of 59 dB is met, 59.11 to 60.34 dB. The model, logic, reset
-and flow figures come from one `signoff sim` run of each bench; the model's
+The model's four rows are judged on the worst of the converter bench's
+fixed-seed noise draws, each a power-up calibration followed by its record,
+because every weight is measured once and one calibration is one draw of
+its measurement noise (design review, R29). The converter bench does not
+print those figures yet, so the rows stand in `signoff/pending`, and the
+figures in the table come from the model bench's one calibration a corner,
+which `signoff run` no longer simulates. The noise stretch row is missed
+(143.2 uV rms against 110 uV). The model's SNDR stretch row of 59 dB is not
+yet measured on the converter bench, and the model bench gave 59.11 to
+60.34 dB. The model, logic, reset and flow figures come from one `signoff sim` run of each bench; the model's
 parameters come from its own decks at each corner, both stages and the SAR
 from one deck with the converter's references (datasheet, section 6). The
 converter bench runs its own copy of those decks beside the transistors and
