@@ -563,8 +563,9 @@ with the converter's references, which raised the model's weights by 0.25
 to 0.75 LSB, and the SNDR moves by about 2 dB with the weights that one
 calibration happens to measure, because every weight is measured once, in
 quarter LSB, from levels that carry the model's noise. These runs reach
-the SNDR stretch row's 59 dB at every corner with one calibration each. Stage 2's points lie up to
-0.97 mV off its fit, against 0.02 mV in the earlier residue deck, because
+the SNDR stretch row's 59 dB at every corner with one calibration each.
+Stage 2's points lie up to 0.97 mV off its fit, against 0.02 mV in the
+earlier residue deck, because
 the SAR now converts and its array meets stage 2 at each track in the
 state of the previous code.
 
@@ -634,7 +635,8 @@ those do not move with the load. The converter and model rows were timed on
 the committed circuit and benches, the others before the SAR moved to
 bottom-plate sampling. The ``model`` rows were timed while ``signoff run``
 still simulated that bench, which it no longer does. The fault reruns the
-stability bench, so its time is taken from that bench. The CPU time of a whole CI run is in the README.
+stability bench, so its time is taken from that bench. The CPU time of a
+whole CI run is in the README.
 
 .. list-table::
    :header-rows: 1

@@ -79,12 +79,13 @@ figures in the table come from the model bench's one calibration a corner,
 which `signoff run` no longer simulates. The noise stretch row is missed
 (143.2 uV rms against 110 uV). The model's SNDR stretch row of 59 dB is not
 yet measured on the converter bench, and the model bench gave 59.11 to
-60.34 dB. The model, logic, reset and flow figures come from one `signoff sim` run of each bench; the model's
-parameters come from its own decks at each corner, both stages and the SAR
-from one deck with the converter's references (datasheet, section 6). The
-converter bench runs its own copy of those decks beside the transistors and
-holds each of the model's four weights within 2 LSB of the transistors';
-they lie within 0.50 LSB. The converter's own figures at each corner, its weights and its
+60.34 dB. The model, logic, reset and flow figures come from one
+`signoff sim` run of each bench. The model's parameters come from its own
+decks at each corner, both stages and the SAR from one deck with the
+converter's references (datasheet, section 6). The converter bench runs its
+own copy of those decks beside the transistors and holds each of the
+model's four weights within 2 LSB of the transistors'. They lie within
+0.50 LSB. The converter's own figures at each corner, its weights and its
 run times are in the datasheet (doc/datasheet.rst), and everything not met
 or not built stands in `signoff/pending`.
 
@@ -130,20 +131,21 @@ Longer runs, outside CI:
 side. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that every failure is listed in
 `signoff/pending`, which `.ci/run` prints.
 
-A clean-clone run of `.ci/run` of commit 9978daf (empty HOME, eight cores)
-took 79.7 minutes of wall time and 508.0 CPU-minutes (user and system time
+A clean-clone run of `.ci/run` of commit 4252240 (empty HOME, eight cores)
+took 70.8 minutes of wall time and 388.3 CPU-minutes (user and system time
 of `.ci/run` and its children, from `/usr/bin/time -v`), against CI's
-targets of 75 minutes and 400 CPU-minutes. It passed (exit 0) but missed both targets,
-which stand in `signoff/pending`. It ended with `SIGNOFF PASS` for both
-`mdac1_core` and `millrace`: every row of the specification, the four
-weight rows included, was met at every corner, and both planted faults
-were caught; the rows left in `signoff/pending` are the project's own
-budgets, crossings and run times, which `signoff` does not judge. The
-clean clone has no `../shared`, so the lock check was not applicable there;
-`signoff lock` passes in the project tree. The
-converter bench's transistor deck took 4,348, 4,605 and 4,422 s of analysis
-time (wall) at tt, ss_cold and ff_hot in that run, with the model's decks
-and the other benches sharing the machine.
+targets of 60 minutes and 350 CPU-minutes. It passed (exit 0) but missed
+both targets, which stand in `signoff/pending`. It ended with `SIGNOFF PASS`
+for `mdac1_core` and `SIGNOFF OPEN` for `millrace`. The open items of
+`millrace` are the four model rows, which the converter bench does not yet
+print (31 of 35 row items passed). Every other row was met at every corner,
+the four weight rows included, and both planted faults of `millrace` and
+the layout fault of `mdac1_core` were caught. The clean clone has no
+`../shared`, so the lock check was not applicable there, and `signoff lock`
+passes in the project tree. The converter bench's transistor deck took
+3,927, 4,087 and 3,917 s of analysis time (wall) at tt, ss_cold and ff_hot
+in that run, and the model's chain deck beside it 2,193, 2,295 and 2,169 s.
+The model bench no longer runs in `signoff run`.
 
 ## Tools
 
