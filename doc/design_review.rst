@@ -10,8 +10,8 @@ set of cases came later. R13 to R18 come from a review of the work after
 the first landing, R19 was found by the alternating residue bench, R20
 by the converter bench's slope row and R21 by the reset test of the
 synthesised netlist. R22 to R27 and R29 to R35 come from a review of the
-landings that drew the stage-1 core and built the model, and R28 was found by the
-``switch`` bench's rail run on the bottom-plate SAR. The
+landings that drew the stage-1 core and built the model, and R28 was found
+by the ``switch`` bench's rail run on the bottom-plate SAR. The
 table below holds every finding: the case that
 fails, its severity, the fix taken and the test or run that covers it. A run
 named here is a bench of ``signoff/millrace.toml`` unless stated otherwise,
@@ -401,7 +401,8 @@ and "not yet run" means that the part it guards is not built.
      - At tt a coherent -1 dBFS sine of 31 cycles in 64 frames through the
        transistors after calibration gave 58.05 dB, against 59.26 dB from
        the model with its noise off and the same weights. 14 of 64 codes
-       differed by one.
+       differed by one ("millrace-adc design review of the architecture
+       plan", R35).
      - model fidelity
      - Not yet built. Transistor sines near Nyquist and at a low frequency
        are to be compared code by code with the model.

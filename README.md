@@ -70,13 +70,10 @@ fixed mismatch seeds at tt, calibration kept the DC error at 0.83 to
 1.17 LSB (`make mismatch`, run on an earlier circuit with top-plate
 sampling in the SAR and the schematic core).
 
-The model's four rows are judged on the worst of the converter bench's
-fixed-seed noise draws, each a power-up calibration followed by its record,
-because every weight is measured once and one calibration is one draw of
-its measurement noise (design review, R29). The converter bench does not
-print those figures yet, so the rows stand in `signoff/pending`, and the
-figures in the table come from the model bench's one calibration a corner,
-which `signoff run` no longer simulates. The noise stretch row is missed
+The model's four rows take the worst over the converter bench's fixed-seed
+noise draws, which that bench does not print yet, so they stand in
+`signoff/pending` (datasheet, section 6.1). The figures in the table come
+from the model bench's one calibration a corner. The noise stretch row is missed
 (143.2 uV rms against 110 uV). The model's SNDR stretch row of 59 dB is not
 yet measured on the converter bench, and the model bench gave 59.11 to
 60.34 dB. The model, logic, reset and flow figures come from one
