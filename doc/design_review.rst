@@ -351,7 +351,9 @@ and "not yet run" means that the part it guards is not built.
        model rows are judged on the worst over the converter bench's
        fixed-seed noise draws.
      - Not yet run. The converter bench prints no model figures yet, and
-       the four model rows stand in ``signoff/pending``.
+       the four model rows stand in ``signoff/pending``, the SNDR row
+       missed as built (note "The model's SNDR fell below 56 dB on some
+       power-ups").
    * - R30
      - Behind stage 1 (``residue2``, ss_cold) stage 2's common mode stays
        within 10 mV of vcm only from about 720 ns. The startup bench drives

@@ -47,10 +47,10 @@ which come from the release before, whose controller is unchanged.
 | CM loop phase margin, stage 1 / 2 | 45 deg | 110.7 / 108.7 deg | extracted core / schematic | stability, all three | met |
 | CM start-up, stage 1 / 2 | 500 ns | 379 / 419 ns | extracted core / schematic | startup, all three | stage 1 met; stage 2 met on the startup bench but missed behind stage 1 at ss_cold (about 720 ns, residue2), listed in `signoff/pending` |
 | weights, model against transistors | +-2 LSB | -0.50 to +0.25 LSB | model from its own decks against transistors | converter, all three (worst w1_lo at ss_cold, w1_hi at ff_hot) | met |
-| model SNDR, -1 dBFS near Nyquist | 56 dB | 59.11 dB, one calibration | model from its own decks | model, all three (worst ff_hot) | pending, as the row takes the worst over the converter bench's noise draws, which that bench does not print yet |
-| model INL | 1.5 LSB | 0.54 LSB, one calibration | model from its own decks | model, all three (worst ff_hot) | pending, as for SNDR |
-| model lowest DNL | -1 LSB | -0.19 LSB, one calibration | model from its own decks | model, all three (worst ff_hot) | pending, as for SNDR |
-| model missing codes | 0 | 0, one calibration | model from its own decks | model, all three | pending, as for SNDR |
+| model SNDR, -1 dBFS near Nyquist | 56 dB | 59.11 dB, one calibration with fixed seeds | model from its own decks | model, all three (worst ff_hot) | missed as built, listed in `signoff/pending`. With each weight measured once, the SNDR falls below 56 dB on some power-ups at ff_hot (design review, R29). The figure is that of the fixed seeds. |
+| model INL | 1.5 LSB | 0.54 LSB, one calibration | model from its own decks | model, all three (worst ff_hot) | pending, not yet measured over the converter bench's noise draws |
+| model lowest DNL | -1 LSB | -0.19 LSB, one calibration | model from its own decks | model, all three (worst ff_hot) | pending, not yet measured over the converter bench's noise draws |
+| model missing codes | 0 | 0, one calibration | model from its own decks | model, all three | pending, not yet measured over the converter bench's noise draws |
 | logic bench failures / checks | 0 / 1,000 | 0 / 3,013 | RTL with the model | logic | met |
 | reset test unknown outputs / checks | 0 / 100 | 0 / 1,393 | RTL | reset | met |
 | flow routing / antenna violations | 0 / 0 | 0 / 0 | stock OpenROAD flow | flow | met |
@@ -73,7 +73,9 @@ sampling in the SAR and the schematic core).
 The model's four rows take the worst over the converter bench's fixed-seed
 noise draws, which that bench does not print yet, so they stand in
 `signoff/pending` (datasheet, section 6.1). The figures in the table come
-from the model bench's one calibration a corner. The noise stretch row is missed
+from the model bench's one calibration a corner with its fixed seeds. The
+SNDR row is missed as built, and the INL, DNL and missing-code rows are not
+yet measured over the draws. The noise stretch row is missed
 (143.2 uV rms against 110 uV). The model's SNDR stretch row of 59 dB is not
 yet measured on the converter bench, and the model bench gave 59.11 to
 60.34 dB. The model, logic, reset and flow figures come from one
