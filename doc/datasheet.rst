@@ -482,14 +482,12 @@ The table gives the model's figures, one ``signoff sim`` run of ``model``
 a corner on the committed circuit and benches, each with one calibration
 with the fixed seeds 101, 202 and 303. The specification's model rows take
 the worst over the converter bench's fixed-seed noise draws, each a
-power-up calibration followed by its record. The controller measures each
-weight once, from levels that carry the model's noise, so a power-up's
-weights are one draw of that measurement noise. With the controller as
-built, the model's SNDR falls below 56 dB on some power-ups at ff_hot
-(design review, R29, and note "The model's SNDR fell below 56 dB on some
-power-ups"). The SNDR row is therefore missed as built, and the table's
-SNDR figures hold for the fixed seeds alone. The INL, DNL and missing-code
-rows are not yet measured over the draws. The converter bench does not
+power-up calibration followed by its record. With each weight measured
+once, as the controller is built, the model's SNDR falls below 56 dB on
+some power-ups at ff_hot (design review, R29, and note "The model's SNDR
+fell below 56 dB on some power-ups"). The SNDR row is therefore missed as
+built, and the table's SNDR figures hold for the fixed seeds alone. The
+INL, DNL and missing-code rows are not yet measured over the draws. The converter bench does not
 print any of the four figures yet, so the four rows stand in
 ``signoff/pending``, and ``signoff run`` no longer simulates the ``model``
 bench because no row reads it.

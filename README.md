@@ -74,9 +74,7 @@ The model's four rows take the worst over the converter bench's fixed-seed
 noise draws, which that bench does not print yet, so they stand in
 `signoff/pending` (datasheet, section 6.1). The figures in the table come
 from the model bench's one calibration a corner with its fixed seeds. The
-SNDR row is missed as built, and the INL, DNL and missing-code rows are not
-yet measured over the draws. The noise stretch row is missed
-(143.2 uV rms against 110 uV). The model's SNDR stretch row of 59 dB is not
+noise stretch row is missed (143.2 uV rms against 110 uV). The model's SNDR stretch row of 59 dB is not
 yet measured on the converter bench, and the model bench gave 59.11 to
 60.34 dB. The model, logic, reset and flow figures come from one
 `signoff sim` run of each bench. The model's parameters come from its own
